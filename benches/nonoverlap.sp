@@ -1,0 +1,50 @@
+* taibs_nonoverlap: edge order and dead time of the taps
+.include ../cells/taibs_nonoverlap.spice
+.param vdd=1.8 fclk=1e7
+
+vsupply vdd 0 {vdd}
+vclock clock_source 0 pulse(0 {vdd} {0.5/fclk} 2n 2n {0.5/fclk-2n} {1/fclk})
+rclock clock_source ck 1k
+xdut ck s1 sf so s12 sg b1 vdd 0 taibs_nonoverlap
+
+* next stages: shifter inputs and their inverters, the Sg and b1 drivers
+cs1 s1 0 12f
+csf sf 0 12f
+cso so 0 12f
+cs12 s12 0 12f
+csg sg 0 5f
+cb1 b1 0 5f
+
+.tran 0.1n 0.4u
+
+* entering phase 1 (third rising edge at 250 ns): S12 and Sg off, b1 falls, S1 and Sf on, So on
+.meas tran ck_rise when v(ck)={vdd/2} rise=3
+.meas tran sg_off when v(sg)={vdd/2} fall=3
+.meas tran s12_off when v(s12)={vdd/2} fall=3
+.meas tran b1_fall when v(b1)={vdd/2} fall=3
+.meas tran s1_on when v(s1)={vdd/2} rise=3
+.meas tran sf_on when v(sf)={vdd/2} rise=3
+.meas tran so_on when v(so)={vdd/2} rise=3
+
+* entering phase 2: So, Sf and S1 off, b1 rises and Sg on, S12 on
+.meas tran ck_fall when v(ck)={vdd/2} fall=3
+.meas tran s1_off when v(s1)={vdd/2} fall=3
+.meas tran so_off when v(so)={vdd/2} fall=3
+.meas tran b1_rise when v(b1)={vdd/2} rise=3
+.meas tran sg_on when v(sg)={vdd/2} rise=3
+.meas tran s12_on when v(s12)={vdd/2} rise=3
+
+* gaps in ns, each positive when the order holds
+.meas tran gap_s12_b1_ns param='1e9*(b1_fall-s12_off)'
+.meas tran gap_b1_s1_ns param='1e9*(s1_on-b1_fall)'
+.meas tran gap_s1_so_ns param='1e9*(so_on-s1_on)'
+.meas tran gap_so_b1_ns param='1e9*(b1_rise-so_off)'
+.meas tran gap_b1_s12_ns param='1e9*(s12_on-b1_rise)'
+.meas tran dead_time_1_ns param='1e9*(s1_on-s12_off)'
+.meas tran dead_time_2_ns param='1e9*(s12_on-so_off)'
+.meas tran min_gap_ns param='min(min(min(gap_s12_b1_ns, gap_b1_s1_ns), min(gap_s1_so_ns, gap_so_b1_ns)), gap_b1_s12_ns)'
+.meas tran dead_time_min_ns param='min(dead_time_1_ns, dead_time_2_ns)'
+.meas tran dead_time_max_ns param='max(dead_time_1_ns, dead_time_2_ns)'
+.meas tran isupply avg i(vsupply) from=0.2u to=0.4u
+.meas tran idd_ua param='-1e6*isupply'
+.end

@@ -1,0 +1,82 @@
+* TAIBS regulation: whole circuit in skip mode, load 0 then 3 uA then 0
+.include ../cells/taibs_cvsl.spice
+.include ../cells/taibs_switch.spice
+.include ../cells/taibs_nonoverlap.spice
+.include ../cells/taibs_core.spice
+.include ../cells/taibs_clkin.spice
+.include ../cells/taibs_ctrl.spice
+.include ../cells/taibs_divider.spice
+.include ../cells/taibs_comparator.spice
+.include ../cells/taibs_top.spice
+.include ../cells/taibs_muxsw.spice
+.param vdd=1.8 vref=0.9 fclk=1e7
+
+* supplies
+* The mux switch has a supply of its own, so idd is the current of TAIBS alone.
+vsupply vdd 0 {vdd}
+vmuxsupply vddmux 0 {vdd}
+
+* clock, reference and control through their source resistance
+vclock clock_source 0 pulse(0 {vdd} {0.5/fclk} 2n 2n {0.5/fclk-2n} {1/fclk})
+rclock clock_source clk 1k
+vref vref_source 0 {vref}
+rref vref_source vref 1k
+vrstn rstn_source 0 pwl(0 0 100n 0 102n {vdd})
+rrstn rstn_source rst_n 1k
+ven en_source 0 pwl(0 0 200n 0 202n {vdd})
+ren en_source en 1k
+
+xtop clk rst_n en vref vboost ready vdd 0 taibs_top
+
+* load: 100 pF, the mux switch sampling at 1 MS/s onto 2 pF, and the step
+cload vboost 0 100p
+iload vboost 0 pwl(0 0 6u 0 6.01u 3u 13u 3u 13.01u 0)
+vsample sample_source 0 pulse(0 {vdd} 1u 2n 2n 400n 1u)
+rsample sample_source sample 1k
+vain ain_source 0 sin({vdd/2} {vdd/2-0.1} 93k)
+rain ain_source ain 1k
+xmux vboost vddmux 0 sample ain aout taibs_muxsw
+xhold aout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* rail precharged near regulation, pump nodes at their skip-mode levels
+.ic v(vboost)=3.9 v(xtop.xcore.t1)=2.9 v(xtop.xcore.t2)=2.9 v(xtop.xcore.ws1)=3.5
++ v(xtop.xcore.wsf)=3.5 v(xtop.xcore.ws12)=4.6 v(xtop.xcore.wso)=4.6
+
+.save v(vboost) i(vsupply) v(ready) v(xtop.xcore.t2)
+.tran 1n 19u 0 1n
+
+* Windows: regulation from 1.5 us, no load to 6 us, 3 uA to 13 us, no load
+* again. Ripple is taken in each window once the step has settled, and the
+* larger is reported. All measures run here, once, after the transient.
+.control
+run
+meas tran vout_min min v(vboost) from=1.5u to=19u
+meas tran vout_max max v(vboost) from=1.5u to=19u
+meas tran vout_mean avg v(vboost) from=1.5u to=19u
+meas tran ripple_none pp v(vboost) from=1.5u to=6u
+meas tran ripple_load pp v(vboost) from=7.5u to=13u
+meas tran ripple_after pp v(vboost) from=14.5u to=19u
+let ripple = ripple_none
+if ripple_load > ripple
+  let ripple = ripple_load
+end
+if ripple_after > ripple
+  let ripple = ripple_after
+end
+let ripple_mv = 1000 * ripple
+meas tran isupply avg i(vsupply) from=7.5u to=13u
+let idd_ua = -1e6 * isupply
+meas tran t2_peak max v(xtop.xcore.t2) from=1.5u to=19u
+print ripple_mv idd_ua
+
+* the rail's largest fall within 10 ns after 1.5 us, as So turning on early
+* would give; linearize puts the samples on the 1 ns step of the .tran line,
+* in a new plot where the vectors above are no longer seen
+linearize v(vboost)
+let samples = length(v(vboost))
+let earlier = v(vboost)[1500,samples-11]
+let later = v(vboost)[1510,samples-1]
+let rail_dip_mv = 1000 * vecmax(earlier - later)
+print rail_dip_mv
+.endc
+.end

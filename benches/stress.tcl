@@ -1,0 +1,107 @@
+#!/usr/bin/env tclsh
+# Stress bench: largest |Vgs|, |Vgd| and |Vds| of every MOS device over start-up and regulation
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts stress.tcl]
+
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; the sign-off tool sets it for a command bench"
+    }
+    return $::env($name)
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc main {arguments} {
+    global root
+
+    set header [file normalize [setting SIGNOFF_HEADER]]
+    set netlist_file [file normalize [setting SIGNOFF_NETLIST]]
+    set folder [file normalize [setting SIGNOFF_DIR]]
+    set corner [setting SIGNOFF_CORNER]
+    if {[llength $arguments] > 1} {
+        error "usage: tclsh benches/stress.tcl ?circuit.sp?"
+    }
+    set circuit [file normalize [expr {[llength $arguments] ? [lindex $arguments 0] \
+        : [file join $root benches stress_circuit.sp]}]]
+    foreach path [list $header $netlist_file $circuit] {
+        if {![file isfile $path]} {
+            error "$path is missing"
+        }
+    }
+    if {[regexp -line -nocase {^\s*\.control} [read_text $circuit]]} {
+        error "$circuit holds a .control block, and the bench writes the only one"
+    }
+    file mkdir $folder
+
+    # Devices, named as ngspice names them
+    set netlist [stress::read_netlist [list $netlist_file $circuit]]
+    set devices [stress::flatten $netlist]
+    set plan [stress::plan $devices]
+    set stop [stress::tran_stop $netlist]
+    if {![llength $devices]} {
+        error "no MOS device under the top-level instances of $circuit"
+    }
+
+    # Deck
+    set parameters [lsearch -all -inline -regexp [split [read_text $header] \n] {^\s*\.param\s}]
+    set lines [list "* stress at $corner" \
+        ".include $header" ".include $netlist_file" ".include $circuit" ""]
+    lappend lines "* corner parameters again, over the circuit's own defaults"
+    lappend lines {*}$parameters
+    # ngspice can lose one of the last definitions of a parameter that is defined twice.
+    lappend lines ".param [join [lmap n {0 1 2 3 4 5 6 7} {string cat stress_spare$n =0}]]" ""
+    # Output only on the .tran step grid, which bounds the memory of a long run.
+    lappend lines ".options interp"
+    lappend lines {*}[stress::save_lines $plan] ""
+    lappend lines ".control" "listing e" "run" {*}[stress::control_lines $plan] ".endc" ".end"
+    set deck [file join $folder stress.sp]
+    write_text $deck [join $lines \n]\n
+
+    # Run
+    if {![info exists ::env(SPICE_USERINIT_DIR)]} {
+        write_text [file join $folder .spiceinit] \
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+        set ::env(SPICE_USERINIT_DIR) $folder
+    }
+    set log [file join $folder stress.log]
+    set errors [file join $folder stress.err]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck > $log 2> $errors} message]
+    set text [read_text $log]
+    foreach line [split "$text\n[read_text $errors]" \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|is not a valid|^\s*Too (few|many) parameters} $line]} {
+            error "ngspice: [string trim $line] (see $log)"
+        }
+    }
+    if {$failed} {
+        error "ngspice failed ($message), see $log"
+    }
+
+    # Results
+    stress::check_listing $devices $text
+    set result [stress::parse $plan $text]
+    if {abs([dict get $result end] - $stop) > 1e-3 * $stop} {
+        error "the run ended at [dict get $result end] s, not at $stop s"
+    }
+    puts [format "vstress_max = %.4f" [dict get $result max]]
+    puts "devices = [dict get $result count]"
+    puts "worst: [dict get $result device] [dict get $result pair]"
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr "stress: $message"
+    exit 1
+}

@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it. They worked cases by hand from the kit's model parameters and ran no
+simulations. A second reading of the plan and the specification added the last
+row. The table keeps each finding with the case that showed it, the fix, and
+the test or run that now covers it. Figures come from the schematic (the pump
+core is not drawn yet) and name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With NMOS diodes or followers at ss_cold (1.62 V, -40 C, thick-oxide
+       thresholds near 1.5 V with body effect) the pump barely starts, and the
+       start-up integrates to 21 to 33 us against 25 us.
+     - blocks the specification
+     - S1, Sf, S12 and So are PMOS with switched wells, each driven by a CVSL
+       from its own well, so they have full gate drive from the first edge.
+     - startup bench (row startup_time); RUN_STARTUP_SS
+   * - 2
+     - A Thevenin model fitted near 4 V misses the rail-dependent start-up of
+       the transistors by 37 to 65 %.
+     - blocks model_startup
+     - The model takes Voc(vboost) and R(vboost) tables per corner.
+     - model bench, not built yet (pending row model)
+   * - 3
+     - The comparator's kick of 10 to 20 fC on the 0.7 MOhm tap gives 21 to
+       60 mV at the tap, 90 to 260 mV at the rail.
+     - risks output_low and output_high
+     - Matched capacitive divider, 1.0 pF over 3.4 pF, beside the resistors.
+     - comparator bench (kick_mv); RUN_KICK
+   * - 4
+     - Once the core is drawn, a node list written from the schematics names
+       nets that Magic renames, and a failed measure keeps an old value.
+     - risks device_stress
+     - The stress bench reads every MOS device from the simulated netlist and
+       checks its count against ngspice's own listing.
+     - stress bench (row device_stress) and its Tcl tests; RUN_STRESS
+   * - 5
+     - A thick-oxide PMOS in the mux switch conducts only above 1.0 to 1.2 V,
+       so the spread is at least 43 % and the worst Ron is mid-range.
+     - risks switch_ron_spread
+     - pfet_01v8_lvt in the transmission gate, both devices sized on the
+       worst Ron over the sweep, and the bench prints where it lies.
+     - ron bench (rows switch_ron and switch_ron_spread); RUN_RON
+   * - 6
+     - In skip mode C1 and C2 only share charge in an idle phase 2, so t1 and
+       t2 reach 3.16 V at ff_hot, not 2 VDD, and the packet is 42 mV.
+     - minor
+     - Corrected phase table and packet formula, C1 = C2 = 5 pF.
+     - regulation bench (row ripple)
+   * - 7
+     - Sf on before b1 has fallen lifts t2 toward 6 V; So on before t2 passes
+       the rail draws about 48 mV back from it; a plain CVSL's off NMOS sees
+       5 V.
+     - risks device_stress and ripple
+     - Edge order inside each phase, C1 no larger than C2, cascoded shifter
+       pull-downs.
+     - nonoverlap bench (gaps); stress and regulation at ff_hot; RUN_FF
+   * - 8
+     - The four planted faults were not in the CI budget.
+     - minor
+     - Four faults costed with their reruns.
+     - not built yet (pending rows of the four faults)
+   * - 9
+     - The output, ripple, stress and start-up rows are specified on the
+       extracted core, but the benches can meet them on the schematic core
+       while the drawn core's only row is its own start-up. A wiring delay
+       on b1 in the layout could then lift t2 toward 6 V unseen.
+     - risks device_stress
+     - Once the core is drawn, taibs_core becomes a listed cell of the
+       configuration with its layout key, so that the regulation, startup,
+       stress and model benches simulate the extraction made in the same
+       run and fail when it is missing.
+     - not built yet (pending row extracted_core)
