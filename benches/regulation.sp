@@ -9,34 +9,10 @@
 .include ../cells/taibs_comparator.spice
 .include ../cells/taibs_top.spice
 .include ../cells/taibs_muxsw.spice
-.param vdd=1.8 vref=0.9 fclk=1e7
+.include taibs_fixture.sp
 
-* supplies
-* The mux switch has a supply of its own, so idd is the current of TAIBS alone.
-vsupply vdd 0 {vdd}
-vmuxsupply vddmux 0 {vdd}
-
-* clock, reference and control through their source resistance
-vclock clock_source 0 pulse(0 {vdd} {0.5/fclk} 2n 2n {0.5/fclk-2n} {1/fclk})
-rclock clock_source clk 1k
-vref vref_source 0 {vref}
-rref vref_source vref 1k
-vrstn rstn_source 0 pwl(0 0 100n 0 102n {vdd})
-rrstn rstn_source rst_n 1k
-ven en_source 0 pwl(0 0 200n 0 202n {vdd})
-ren en_source en 1k
-
-xtop clk rst_n en vref vboost ready vdd 0 taibs_top
-
-* load: 100 pF, the mux switch sampling at 1 MS/s onto 2 pF, and the step
-cload vboost 0 100p
+* load step: none, then 3 uA from 6 to 13 us
 iload vboost 0 pwl(0 0 6u 0 6.01u 3u 13u 3u 13.01u 0)
-vsample sample_source 0 pulse(0 {vdd} 1u 2n 2n 400n 1u)
-rsample sample_source sample 1k
-vain ain_source 0 sin({vdd/2} {vdd/2-0.1} 93k)
-rain ain_source ain 1k
-xmux vboost vddmux 0 sample ain aout taibs_muxsw
-xhold aout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * rail precharged near regulation, pump nodes at their skip-mode levels
 .ic v(vboost)=3.9 v(xtop.xcore.t1)=2.9 v(xtop.xcore.t2)=2.9 v(xtop.xcore.ws1)=3.5

@@ -24,7 +24,7 @@ core is not drawn yet) and name the run that made them.
      - blocks the specification
      - S1, Sf, S12 and So are PMOS with switched wells, each driven by a CVSL
        from its own well, so they have full gate drive from the first edge.
-     - startup bench (row startup_time); RUN_STARTUP_SS
+     - startup bench (row startup_time); run A below
    * - 2
      - A Thevenin model fitted near 4 V misses the rail-dependent start-up of
        the transistors by 37 to 65 %.
@@ -36,21 +36,21 @@ core is not drawn yet) and name the run that made them.
        60 mV at the tap, 90 to 260 mV at the rail.
      - risks output_low and output_high
      - Matched capacitive divider, 1.0 pF over 3.4 pF, beside the resistors.
-     - comparator bench (kick_mv); RUN_KICK
+     - comparator bench (row comparator_kick); run B below
    * - 4
      - Once the core is drawn, a node list written from the schematics names
        nets that Magic renames, and a failed measure keeps an old value.
      - risks device_stress
      - The stress bench reads every MOS device from the simulated netlist and
        checks its count against ngspice's own listing.
-     - stress bench (row device_stress) and its Tcl tests; RUN_STRESS
+     - stress bench (row device_stress) and its Tcl tests; runs B and C below
    * - 5
      - A thick-oxide PMOS in the mux switch conducts only above 1.0 to 1.2 V,
        so the spread is at least 43 % and the worst Ron is mid-range.
      - risks switch_ron_spread
      - pfet_01v8_lvt in the transmission gate, both devices sized on the
        worst Ron over the sweep, and the bench prints where it lies.
-     - ron bench (rows switch_ron and switch_ron_spread); RUN_RON
+     - ron bench (rows switch_ron and switch_ron_spread); runs B and D below
    * - 6
      - In skip mode C1 and C2 only share charge in an idle phase 2, so t1 and
        t2 reach 3.16 V at ff_hot, not 2 VDD, and the packet is 42 mV.
@@ -64,7 +64,7 @@ core is not drawn yet) and name the run that made them.
      - risks device_stress and ripple
      - Edge order inside each phase, C1 no larger than C2, cascoded shifter
        pull-downs.
-     - nonoverlap bench (gaps); stress and regulation at ff_hot; RUN_FF
+     - nonoverlap bench (rows edge_order, dead_time_short and dead_time_long); stress and regulation at ff_hot, run C below
    * - 8
      - The four planted faults were not in the CI budget.
      - minor
@@ -81,3 +81,31 @@ core is not drawn yet) and name the run that made them.
        stress and model benches simulate the extraction made in the same
        run and fail when it is missing.
      - not built yet (pending row extracted_core)
+
+Runs
+----
+
+The runs below used the schematics of 2026-12-24, with every block as
+transistors. Run B is the sign-off run that CI makes; runs A, C and D are
+``make review-runs``, kept outside CI.
+
+A. ``signoff sim signoff/taibs.toml startup --corner ss_cold``: the rail
+   passes 3.6 V 12.29 us after en rises, into 100 pF and 3 uA (limit 25 us,
+   design target 15 us).
+
+B. ``signoff run signoff/taibs.toml``: the comparator's kick at the divider
+   tap is 2.16 mV at tt (limit of the project's own row 2.5 mV). The stress
+   bench measures 244 devices, largest 4.10 V at tt. The ron bench gives
+   279 ohm at tt.
+
+C. ``signoff sim signoff/taibs.toml stress regulation --corner ff_hot``: the
+   largest device voltage is 4.18 V, gate to drain of So. t2 peaks at
+   4.38 V, below the 5.05 V of the plan's budget, because So conducts as soon
+   as t2 passes the rail and clamps it. The rail's largest fall within 10 ns
+   is 1.9 mV, so So does not turn on early enough to draw charge back. The
+   ripple is 46 mV.
+
+D. ``signoff sim signoff/taibs.toml ron --corner ss_cold,ff_hot``: 243 ohm at
+   ss_cold with its maximum at vin = 0.78 V, and 305 ohm at ff_hot with its
+   maximum at vin = 0.48 V. The spread is 15.9 % and 10.4 %. The maximum lies
+   mid-range at both corners, as the finding predicted.

@@ -1,0 +1,63 @@
+Block benches
+=============
+
+Each block has a small bench of its own in benches/, which shows it working
+before it joins the whole circuit. The figures below are from one run of all of
+them at tt on 2026-12-24, on the schematics::
+
+   signoff sim signoff/taibs.toml clkin nonoverlap cvsl switch divider comparator ctrl muxsw core ron --corner tt --samples 0
+
+No sign-off row uses the benches of clkin, cvsl, switch, divider, ctrl, muxsw
+and core, so CI does not run them. The nonoverlap, comparator and ron benches
+carry rows and run in CI as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Block
+     - What the bench does
+     - Figures at tt
+   * - taibs_clkin
+     - A slow triangle for the trip points, then the 10 MHz bench clock
+       through 1 kOhm into 25 fF.
+     - hysteresis 463 mV, delay 0.73 ns rising and 0.75 ns falling, duty
+       50.0 %, 1.26 uA
+   * - taibs_nonoverlap
+     - The 10 MHz clock through 1 kOhm, each tap loaded as in the core. Every
+       gap of the edge order is positive when the order holds.
+     - smallest gap 1.96 ns, dead time 4.99 ns in both directions, 6.7 uA
+       while pumping every period
+   * - taibs_cvsl
+     - One shifter on a 5.05 V rail and one on a VDD rail (start-up), each
+       driving 60 fF.
+     - switch on 0.40 ns, off 1.11 ns; off 3.95 ns on the start-up rail;
+       656 fC a period from the 5.05 V rail
+   * - taibs_switch
+     - A 30 um switch with VDD of gate drive, and a second one off with b
+       swept from 0 to 2 VDD.
+     - 482 ohm on; the well follows the higher terminal (1.80 V, 3.58 V at
+       b = 3.6 V); 3.6 pA off
+   * - taibs_divider
+     - The rail held at the threshold, then a 50 mV step.
+     - ratio error below 1e-9 %, 0.93 uA, tap 2.2 % short of its share 5 ns
+       after the step
+   * - taibs_comparator
+     - Tap ramped through vref over 200 decisions, with the divider and the
+       2 pF reference capacitor.
+     - offset 0.48 mV (nominal models), kick 2.16 mV at the tap, decision in
+       1.87 ns at 10 mV, 1.98 uA
+   * - taibs_ctrl
+     - A scripted sequence of reset, enable and comparator decisions.
+     - 0 failures of 8 checks
+   * - taibs_muxsw
+     - Sampling at 1 MS/s onto 2 pF from a 4.0 V rail, and from a rail that
+       rises from 0 in 10 us.
+     - 0.20 uA from the rail, gate delay 1.22 ns, hold step -5.5 mV,
+       0.18 uA at most over any 1 us of the rising rail
+   * - taibs_core
+     - The core alone from zero, clock running, into 100 pF and 3 uA.
+     - 3.6 V after 6.15 us, t2 at most 3.93 V meanwhile
+   * - taibs_muxsw (ron)
+     - On-resistance with the gate rail at 3.84 V, vin 0 to VDD.
+     - 279 ohm at most (vin = 0.62 V), spread 12.2 %

@@ -93,4 +93,4 @@ CI runs `bash .ci/run`, which installs what is missing and runs `make test`.
 | scripts/ | Tcl: the stress bench's netlist reading and measurement, the divider's generator |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`) and their cases |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the list of open items |
-| doc/ | design note, design review, and a note for each design failure met |
+| doc/ | design note, design review, the block benches' figures, and a note for each design failure met |
