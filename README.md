@@ -31,7 +31,7 @@ thick-oxide NMOS gate is driven from vboost.
 Every figure below is from transistor-level schematics (the pump core is not
 drawn yet, so nothing is extracted), and from the run named beside it:
 `signoff run signoff/taibs.toml` of 2026-12-24, which is what CI runs
-(SIGNOFF OPEN, 11 minutes on 8 cores). Rows with mismatch took five
+(SIGNOFF OPEN, 14 minutes of wall time on 8 cores). Rows with mismatch took five
 fixed-seed samples at each corner. The worst corner is given.
 
 | Row | Limit | Worst | At | View |
