@@ -15,7 +15,8 @@ Process and devices
 The thesis used the 5 V NMOS of its process (0.7 V threshold, body factor
 1.05). SKY130's nearest device is the g5v0d10v5 family. Its thresholds are
 higher at the cold corner: 0.94 V for the NMOS and 1.16 V for the PMOS at
-ss, -40 C, read from the kit's models with a constant-current criterion. With
+ss, -40 C (a constant-current sweep of 10 um / 0.5 um devices on the kit's
+models, made outside the project's benches while sizing). With
 1.62 V of clock, an NMOS follower or a diode-connected NMOS on a pump node
 loses most of the supply, and the plan's review showed that such a pump does
 not start at ss_cold (design review, finding 1).
@@ -43,7 +44,7 @@ of the capacitor area.
 Well reservoirs
 ---------------
 
-The first simulation of the core did not pump beyond 2.9 V at tt. When a
+The first run of the core bench at tt did not pump beyond 2.9 V. When a
 switch turns off, both of its terminals are still equal, so the well selector
 is off, and the shifter takes the whole gate charge (about 60 fF for the
 30 um switches) out of the few tens of fF on the well. The well collapsed to
@@ -62,8 +63,9 @@ falls, S1 and Sf on, So on; then the reverse), because Sf conducting while t1
 is still high lifts t2 toward 6 V. The non-overlap generator has two
 cross-coupled NOR chains of eight long-channel inverters and takes each
 switch from its own tap. b1 rises early in phase 2 and falls only at the end
-of the chain, after S12 and Sg are off. The dead time is 5 ns at tt, 7 ns at
-ss_cold and 4 ns at ff_hot (bench nonoverlap).
+of the chain, after S12 and Sg are off. The dead time is 5.0 ns at tt, 7.1 ns
+at ss_cold and 4.0 ns at ff_hot (nonoverlap bench, in the sign-off run of
+2026-12-24 that the README names).
 
 Regulation
 ----------

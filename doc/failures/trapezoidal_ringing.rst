@@ -10,4 +10,5 @@ sky130_fd_sc_hd__dfrtp_1 rang from step to step, and the slave latch lost its
 state.
 
 Fix. Every simulation uses Gear integration (method=gear in the sign-off
-configuration's spice options). It costs about a third more time.
+configuration's spice options). A 2 us run of the core took about half as
+long again with Gear as with the trapezoidal rule.
