@@ -3,7 +3,7 @@ Block benches
 
 Each block has a small bench of its own in benches/, which shows it working
 before it joins the whole circuit. The figures below are from one run of all of
-them at tt on 2026-12-24, on the schematics::
+them at tt on 2026-12-24, on the schematics of commit b15759d::
 
    signoff sim signoff/taibs.toml clkin nonoverlap cvsl switch divider comparator ctrl muxsw core ron --corner tt --samples 0
 

@@ -86,8 +86,10 @@ Runs
 ----
 
 The runs below used the schematics of 2026-12-24, with every block as
-transistors. Run B is the sign-off run that CI makes; runs A, C and D are
-``make review-runs``, kept outside CI.
+transistors. Run B is the sign-off run that CI makes, on the last commit of
+that day. Runs A, C and D are ``make review-runs``, kept outside CI and made
+one commit earlier (b15759d), before the junction perimeters of the b1
+driver's output stage were corrected.
 
 A. ``signoff sim signoff/taibs.toml startup --corner ss_cold``: the rail
    passes 3.6 V 12.29 us after en rises, into 100 pF and 3 uA (limit 25 us,
@@ -95,7 +97,7 @@ A. ``signoff sim signoff/taibs.toml startup --corner ss_cold``: the rail
 
 B. ``signoff run signoff/taibs.toml``: the comparator's kick at the divider
    tap is 2.16 mV at tt (limit of the project's own row 2.5 mV). The stress
-   bench measures 244 devices, largest 4.10 V at tt. The ron bench gives
+   bench measures 244 devices, largest 4.09 V at tt. The ron bench gives
    279 ohm at tt.
 
 C. ``signoff sim signoff/taibs.toml stress regulation --corner ff_hot``: the

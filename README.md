@@ -31,21 +31,21 @@ thick-oxide NMOS gate is driven from vboost.
 Every figure below is from transistor-level schematics (the pump core is not
 drawn yet, so nothing is extracted), and from the run named beside it:
 `signoff run signoff/taibs.toml` of 2026-12-24, which is what CI runs
-(SIGNOFF OPEN, 14 minutes of wall time on 8 cores). Rows with mismatch took five
+(SIGNOFF OPEN, 12 minutes of wall time on 8 cores). Rows with mismatch took five
 fixed-seed samples at each corner. The worst corner is given.
 
 | Row | Limit | Worst | At | View |
 |---|---|---|---|---|
 | Output low, ripple included, 0 to 3 uA, with mismatch | at least 3.84 V | 3.947 V | ss_cold, sample 5 | schematic |
-| Output high, ripple included, 0 to 3 uA, with mismatch | at most 4.16 V | 4.021 V | ff_hot, sample 2 | schematic |
-| Mean output, typical corner | 3.84 to 4.16 V | 3.973 V | tt | schematic |
+| Output high, ripple included, 0 to 3 uA, with mismatch | at most 4.16 V | 4.021 V | ff_hot, sample 1 | schematic |
+| Mean output, typical corner | 3.84 to 4.16 V | 3.972 V | tt | schematic |
 | Mean output, every corner | 3.84 to 4.16 V | 3.961 V | ss_cold | schematic |
 | Start-up from zero to 3.6 V, 100 pF and 3 uA | at most 25 us | 12.29 us | ss_cold | schematic |
 | Ripple in regulation, peak to peak | at most 100 mV | 46.0 mV | ff_hot | schematic |
 | Largest device voltage, start-up included | at most 5.5 V | 4.18 V | ff_hot | schematic |
 | Mux switch on-resistance, gate rail at 3.84 V | at most 500 ohm | 305 ohm | ff_hot | schematic |
 | Mux switch on-resistance spread | at most 50 % | 15.9 % | ss_cold | schematic |
-| Supply current in regulation at 3 uA | at most 160 uA | 27.9 uA | tt | schematic |
+| Supply current in regulation at 3 uA | at most 160 uA | 28.2 uA | tt | schematic |
 | Model start-up against transistors | at most 15 % | not built | | model |
 | THD at 1 MS/s (stretch) | below -70 dB | not built | | model |
 | Output from a 1.5 V supply (stretch) | at least 3.8 V | 3.845 V | tt | schematic |
