@@ -1,14 +1,5 @@
 * TAIBS regulation: whole circuit in skip mode, load 0 then 3 uA then 0
-.include ../cells/taibs_cvsl.spice
-.include ../cells/taibs_switch.spice
-.include ../cells/taibs_nonoverlap.spice
-.include ../cells/taibs_core.spice
-.include ../cells/taibs_clkin.spice
-.include ../cells/taibs_ctrl.spice
-.include ../cells/taibs_divider.spice
-.include ../cells/taibs_comparator.spice
-.include ../cells/taibs_top.spice
-.include ../cells/taibs_muxsw.spice
+.include taibs_cells.sp
 .include taibs_fixture.sp
 
 * load step: none, then 3 uA from 6 to 13 us

@@ -1,14 +1,5 @@
 * TAIBS start-up from zero into 100 pF and 3 uA
-.include ../cells/taibs_cvsl.spice
-.include ../cells/taibs_switch.spice
-.include ../cells/taibs_nonoverlap.spice
-.include ../cells/taibs_core.spice
-.include ../cells/taibs_clkin.spice
-.include ../cells/taibs_ctrl.spice
-.include ../cells/taibs_divider.spice
-.include ../cells/taibs_comparator.spice
-.include ../cells/taibs_top.spice
-.include ../cells/taibs_muxsw.spice
+.include taibs_cells.sp
 .include taibs_fixture.sp
 
 * the stated load, beside the fixture's 100 pF and mux switch
