@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Stress bench: largest |Vgs|, |Vgd| and |Vds| of every MOS device over start-up and regulation
+# Stress bench: largest |Vgs|, |Vgd| and |Vds| of every MOS device, and the largest
+# junction forward bias that lasts the junction time, over start-up and regulation
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts stress.tcl]
@@ -48,9 +49,11 @@ proc main {arguments} {
 
     # Devices, named as ngspice names them
     set netlist [stress::read_netlist [list $netlist_file $circuit]]
-    set devices [stress::flatten $netlist]
+    set devices [stress::devices $netlist]
     set plan [stress::plan $devices]
+    set junctions [stress::junction_plan $devices]
     set stop [stress::tran_stop $netlist]
+    set window [stress::window_samples [stress::tran_step $netlist]]
     if {![llength $devices]} {
         error "no MOS device under the top-level instances of $circuit"
     }
@@ -65,8 +68,9 @@ proc main {arguments} {
     lappend lines ".param [join [lmap n {0 1 2 3 4 5 6 7} {string cat stress_spare$n =0}]]" ""
     # Output only on the .tran step grid, which bounds the memory of a long run.
     lappend lines ".options interp"
-    lappend lines {*}[stress::save_lines $plan] ""
-    lappend lines ".control" "listing e" "run" {*}[stress::control_lines $plan] ".endc" ".end"
+    lappend lines {*}[stress::save_lines $plan $junctions] ""
+    lappend lines ".control" "listing e" "run" {*}[stress::control_lines $plan] \
+        {*}[stress::junction_lines $junctions $window] ".endc" ".end"
     set deck [file join $folder stress.sp]
     write_text $deck [join $lines \n]\n
 
@@ -82,7 +86,7 @@ proc main {arguments} {
     set failed [catch {exec ngspice -b $deck > $log 2> $errors} message]
     set text [read_text $log]
     foreach line [split "$text\n[read_text $errors]" \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|is not a valid|^\s*Too (few|many) parameters} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|is not a valid|^\s*Too (few|many) parameters|(upper|lower) limit .* should be} $line]} {
             error "ngspice: [string trim $line] (see $log)"
         }
     }
@@ -96,9 +100,18 @@ proc main {arguments} {
     if {abs([dict get $result end] - $stop) > 1e-3 * $stop} {
         error "the run ended at [dict get $result end] s, not at $stop s"
     }
+    set junction [stress::parse_junctions $junctions $text $window]
+    if {[dict get $junction samples] != [stress::tran_samples $netlist]} {
+        error "the run has [dict get $junction samples] samples, not the\
+            [stress::tran_samples $netlist] of the .tran step grid"
+    }
+
     puts [format "vstress_max = %.4f" [dict get $result max]]
     puts "devices = [dict get $result count]"
     puts "worst: [dict get $result device] [dict get $result pair]"
+    puts [format "junction_fwd_max = %.4f" [dict get $junction max]]
+    puts [format "junction_worst: %s %s %.4f" [dict get $junction device] \
+        [dict get $junction terminal] [dict get $junction max]]
 }
 
 if {[catch {main $argv} message]} {

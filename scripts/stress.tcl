@@ -1,10 +1,11 @@
-# Device voltage stress: netlist reading, flattening and the ngspice measurement
+# Device stress and junction forward bias: netlist reading, flattening and the ngspice measurement
 
 package require Tcl 8.6
 package provide stress 1.0
 
 namespace eval ::stress {
-    namespace export read_netlist flatten check_listing plan save_lines control_lines parse tran_stop number
+    namespace export read_netlist devices flatten check_listing plan save_lines control_lines parse \
+        junction_plan junction_lines parse_junctions tran_stop tran_step tran_samples window_samples number
 
     # Kit devices
     variable mos {^sky130_fd_pr__(special_|esd_)?[np]fet_}
@@ -12,6 +13,12 @@ namespace eval ::stress {
     variable kit {^sky130_fd_pr__}
 
     variable pair_names {gs gd ds}
+
+    # Junction forward bias counts from the first sample with the supply at this
+    # level, and only when it lasts this long.
+    variable supply vdd
+    variable supply_min 1.61
+    variable junction_time 5e-9
 }
 
 # Reading
@@ -214,8 +221,8 @@ proc ::stress::Models {path} {
 # Flattening
 
 # Every MOS device under the given instance lines (by default the netlist's own
-# top-level elements) as {name drain gate source}, with ngspice's node names.
-proc ::stress::flatten {netlist {instances {}}} {
+# top-level elements) as {name drain gate source body model}, with ngspice's node names.
+proc ::stress::devices {netlist {instances {}}} {
     if {[llength $instances]} {
         set elements [lmap line $instances {
             set element [Element [Words $line] "instance line"]
@@ -235,6 +242,11 @@ proc ::stress::flatten {netlist {instances {}}} {
     return $devices
 }
 
+# The same devices as {name drain gate source}
+proc ::stress::flatten {netlist {instances {}}} {
+    return [lmap device [devices $netlist $instances] {lrange $device 0 3}]
+}
+
 proc ::stress::Expand {netlist element prefix map above devicesVar} {
     upvar 1 $devicesVar devices
     variable mos
@@ -247,14 +259,14 @@ proc ::stress::Expand {netlist element prefix map above devicesVar} {
     set nets [lmap node $nodes {Net $node $prefix $map $globals}]
 
     if {[string index $name 0] eq "m"} {
-        lappend devices [list $path {*}[lrange $nets 0 2]]
+        lappend devices [list $path {*}$nets $model]
         return
     }
     if {[regexp $mos $model]} {
         if {[llength $nets] != 4} {
             error "$path: $model needs four nodes (d g s b), got [llength $nets]"
         }
-        lappend devices [list $path {*}[lrange $nets 0 2]]
+        lappend devices [list $path {*}$nets $model]
         return
     }
     if {[regexp $passive $model]} {
@@ -299,11 +311,12 @@ proc ::stress::Net {node prefix map globals} {
 # The MOS elements of ngspice's expanded listing (listing e) against the devices
 # read here, so that a device missed, added or wired otherwise in reading fails.
 # ngspice names the M element of device xtop.xm1 m.xtop.xm1.msky130_fd_pr__...,
-# and an M line xtop.m1 m.xtop.m1. Returns the count.
+# and an M line xtop.m1 m.xtop.m1. The body is compared too when the devices
+# carry it. Returns the count.
 proc ::stress::check_listing {devices text} {
     set wanted {}
     foreach device $devices {
-        dict set wanted [lindex $device 0] [lrange $device 1 3]
+        dict set wanted [lindex $device 0] [lrange $device 1 [expr {[llength $device] > 4 ? 4 : 3}]]
     }
     if {[dict size $wanted] != [llength $devices]} {
         error "device names repeat in the netlist"
@@ -311,7 +324,7 @@ proc ::stress::check_listing {devices text} {
 
     set found {}
     foreach line [split $text \n] {
-        if {![regexp {^\s*\d+ : (m\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s} $line -> element drain gate source]} {
+        if {![regexp {^\s*\d+ : (m\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s} $line -> element drain gate source body]} {
             continue
         }
         set path [regsub {^m\.} $element {}]
@@ -324,9 +337,13 @@ proc ::stress::check_listing {devices text} {
         if {[dict exists $found $path]} {
             error "ngspice simulates two MOS elements for $path"
         }
-        set nodes [lmap node [list $drain $gate $source] {expr {$node eq "gnd" ? "0" : $node}}]
-        if {$nodes ne [dict get $wanted $path]} {
-            error "ngspice connects $path to $nodes (d g s), the netlist to [dict get $wanted $path]"
+        set expected [dict get $wanted $path]
+        set nodes [lmap node [lrange [list $drain $gate $source $body] 0 [llength $expected]-1] {
+            expr {$node eq "gnd" ? "0" : $node}
+        }]
+        if {$nodes ne $expected} {
+            set terminals [lrange {d g s b} 0 [llength $expected]-1]
+            error "ngspice connects $path to $nodes ($terminals), the netlist to $expected"
         }
         dict set found $path 1
     }
@@ -362,10 +379,18 @@ proc ::stress::plan {devices} {
     return [dict create devices $rows pairs $pairs]
 }
 
-proc ::stress::save_lines {plan} {
+# Every node of the pair plan, and of the junction plan when one is given, saved once
+proc ::stress::save_lines {plan {junctions {}}} {
+    set groups [dict get $plan pairs]
+    if {[llength $junctions]} {
+        lappend groups [list [dict get $junctions supply]]
+        foreach junction [dict get $junctions junctions] {
+            lappend groups [lrange $junction 0 1]
+        }
+    }
     set nodes {}
-    foreach pair [dict get $plan pairs] {
-        foreach node $pair {
+    foreach group $groups {
+        foreach node $group {
             if {$node ne "0"} {
                 dict set nodes $node 1
             }
@@ -467,12 +492,224 @@ proc ::stress::parse {plan text} {
         device [lindex $where 0] pair [lindex $where 1] end [dict get $values end]]
 }
 
+# Junction forward bias
+
+# Number the distinct junctions as {terminal body polarity}, so that parallel
+# devices share one vector. Each row is {name drain_junction source_junction}.
+proc ::stress::junction_plan {devices} {
+    variable supply
+
+    set index {}
+    set junctions {}
+    set rows {}
+    foreach device $devices {
+        set name [lindex $device 0]
+        if {[llength $device] < 5} {
+            error "$name has no body node, so its junctions can't be measured"
+        }
+        if {[llength $device] != 6} {
+            error "$name: expected {name drain gate source body model}, got $device"
+        }
+        lassign $device name drain gate source body model
+        if {[regexp -nocase {pfet} $model]} {
+            set polarity p
+        } elseif {[regexp -nocase {nfet} $model]} {
+            set polarity n
+        } else {
+            error "$name: model $model names neither a pfet nor an nfet, so its polarity is unknown"
+        }
+
+        set row [list $name]
+        foreach terminal [list $drain $source] {
+            set key [list $terminal $body $polarity]
+            if {![dict exists $index $key]} {
+                lappend junctions $key
+                dict set index $key [llength $junctions]
+            }
+            lappend row [dict get $index $key]
+        }
+        lappend rows $row
+    }
+    return [dict create devices $rows junctions $junctions supply $supply]
+}
+
+# Samples in the junction time at the given output step
+proc ::stress::window_samples {step} {
+    variable junction_time
+
+    if {$step <= 0} {
+        error "the output step must be positive, not $step"
+    }
+    set ratio [expr {$junction_time / $step}]
+    set count [expr {round($ratio)}]
+    if {$count < 1 || abs($ratio - $count) > 1e-6 * $ratio} {
+        error [format "a step of %g ns does not divide the %g ns junction time into whole samples" \
+            [expr {$step * 1e9}] [expr {$junction_time * 1e9}]]
+    }
+    return $count
+}
+
+# Control lines that print stress_samples, stress_first (the first sample with the
+# supply in range) and, for junction N, stress_jN: the largest bias that holds over
+# window + 1 consecutive samples from stress_first on. The running minimum doubles
+# its span at each step and ends with one overlapping step, so a window of W samples
+# costs about log2(W) vector operations.
+proc ::stress::junction_lines {plan window} {
+    variable supply_min
+
+    if {$window < 1} {
+        error "the window must hold at least one step"
+    }
+    set supply [dict get $plan supply]
+    set lines [list \
+        "let stress_samples = length(time)" "print stress_samples" \
+        "let stress_first = vecmin(vector(stress_samples) + stress_samples * (v(\"$supply\") lt $supply_min))" \
+        "print stress_first"]
+
+    set shifts {}
+    set span 1
+    while {2 * $span <= $window + 1} {
+        lappend shifts $span
+        set span [expr {2 * $span}]
+    }
+    if {$window + 1 > $span} {
+        lappend shifts [expr {$window + 1 - $span}]
+    }
+
+    # ngspice clamps a slice that runs past the vector with only a warning, so the
+    # slices below run only when the whole window fits after stress_first.
+    lappend lines "if stress_first + $window lt stress_samples" \
+        "let stress_top = stress_samples - 1 - stress_first"
+    set number 0
+    foreach junction [dict get $plan junctions] {
+        incr number
+        lassign $junction terminal body polarity
+        if {$terminal eq $body} {
+            lappend lines "let stress_j$number = 0" "print stress_j$number"
+            continue
+        }
+        set high [expr {$polarity eq "p" ? $terminal : $body}]
+        set low [expr {$polarity eq "p" ? $body : $terminal}]
+        if {$low eq "0"} {
+            set bias "v(\"$high\")"
+        } elseif {$high eq "0"} {
+            set bias "-v(\"$low\")"
+        } else {
+            set bias "v(\"$high\") - v(\"$low\")"
+        }
+        lappend lines "let stress_bias = $bias" \
+            "let stress_window = stress_bias\[stress_first, stress_samples - 1\]"
+        set trimmed 0
+        foreach shift $shifts {
+            lappend lines \
+                "let stress_low = stress_window\[0, [Offset stress_top [expr {$trimmed + $shift}]]\]" \
+                "let stress_high = stress_window\[$shift, [Offset stress_top $trimmed]\]" \
+                "let stress_window = (stress_low + stress_high - abs(stress_low - stress_high)) / 2"
+            incr trimmed $shift
+        }
+        lappend lines "let stress_j$number = vecmax(stress_window)" "print stress_j$number"
+    }
+    lappend lines "end"
+    return $lines
+}
+
+proc ::stress::Offset {name count} {
+    return [expr {$count ? "$name - $count" : $name}]
+}
+
+# Reads what the junction lines printed. Returns max, device, terminal (d or s),
+# first and samples.
+proc ::stress::parse_junctions {plan text window} {
+    variable supply_min
+
+    set supply [dict get $plan supply]
+    set total [llength [dict get $plan junctions]]
+    set values {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*stress_(j\d+|samples|first)\M(.*)$} $line -> name rest]} {
+            continue
+        }
+        if {![regexp {^\s*=\s*(\S+)\s*$} $rest -> value] || ![Finite $value]} {
+            error "unreadable figure: [string trim $line]"
+        }
+        if {[regexp {^j(\d+)$} $name -> number] && ($number < 1 || $number > $total)} {
+            error "figure stress_$name belongs to no junction"
+        }
+        if {[dict exists $values $name]} {
+            error "figure stress_$name is printed twice"
+        }
+        dict set values $name [expr {double($value)}]
+    }
+
+    foreach name {samples first} {
+        if {![dict exists $values $name]} {
+            error "no stress_$name in the output, so the junction measurement did not run"
+        }
+        if {[dict get $values $name] != round([dict get $values $name])} {
+            error "stress_$name is not a whole number of samples: [dict get $values $name]"
+        }
+        set $name [expr {round([dict get $values $name])}]
+    }
+    if {$first >= $samples} {
+        error "v($supply) never reaches $supply_min V, so no junction bias is counted"
+    }
+    if {$first + $window >= $samples} {
+        error "v($supply) reaches $supply_min V at sample $first of $samples,\
+            too late for a window of $window steps"
+    }
+
+    set worst ""
+    set where {}
+    foreach row [dict get $plan devices] {
+        set name [lindex $row 0]
+        foreach terminal {d s} number [lrange $row 1 end] {
+            if {![dict exists $values j$number]} {
+                error "no junction figure for $name $terminal (stress_j$number)"
+            }
+            set value [dict get $values j$number]
+            if {$worst eq "" || $value > $worst} {
+                set worst $value
+                set where [list $name $terminal]
+            }
+        }
+    }
+    if {$worst eq ""} {
+        error "the junction plan holds no device"
+    }
+    return [dict create max $worst device [lindex $where 0] terminal [lindex $where 1] \
+        first $first samples $samples]
+}
+
 proc ::stress::Finite {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
 # The stop time of the netlist's one .tran line
 proc ::stress::tran_stop {netlist} {
+    return [number [lindex [TranWords $netlist] 1]]
+}
+
+# The step of the .tran line, which is also the output step under .options interp
+proc ::stress::tran_step {netlist} {
+    set step [number [lindex [TranWords $netlist] 0]]
+    if {$step <= 0} {
+        error "the .tran step must be positive, not $step"
+    }
+    return $step
+}
+
+# The number of output samples under .options interp, from the start time
+# (0 unless the .tran line gives one) to the stop time
+proc ::stress::tran_samples {netlist} {
+    set words [TranWords $netlist]
+    set start 0.0
+    if {[llength $words] > 2 && [string tolower [lindex $words 2]] ne "uic"} {
+        set start [number [lindex $words 2]]
+    }
+    return [expr {round(([tran_stop $netlist] - $start) / [tran_step $netlist]) + 1}]
+}
+
+proc ::stress::TranWords {netlist} {
     set lines [dict get $netlist tran]
     if {[llength $lines] != 1} {
         error "the circuit needs exactly one .tran line, it has [llength $lines]"
@@ -481,7 +718,7 @@ proc ::stress::tran_stop {netlist} {
     if {[llength $words] < 2} {
         error ".tran [join $words] gives no stop time"
     }
-    return [number [lindex $words 1]]
+    return $words
 }
 
 # A SPICE number with its scale suffix (1.5u, 20n, 3meg)

@@ -171,6 +171,145 @@ test number-suffixes {SPICE numbers with scale suffixes} -body {
     lmap text {40u 0.1n 3meg 2.5 1e-6 10ns 1.5k 2mil} {format %.6g [stress::number $text]}
 } -result {4e-05 1e-10 3e+06 2.5 1e-06 1e-08 1500 5.08e-05}
 
+# Junction forward bias
+
+# The pump devices with their bodies, and a Sg-like NMOS on ground
+set junction_devices {
+    {xtop.xcore.xso.xm1 xtop.t2 xtop.gso vboost xtop.wso sky130_fd_pr__pfet_g5v0d10v5}
+    {xtop.xcore.xsg.xm1 xtop.b2 xtop.gsg 0 0 sky130_fd_pr__nfet_g5v0d10v5}
+    {xtop.xcore.xso.xm2 xtop.t2 xtop.gso vboost xtop.wso sky130_fd_pr__pfet_g5v0d10v5}
+}
+
+test devices-body {devices carry their body and model} -body {
+    lrange [stress::devices [stress::read_netlist [list [case stress_hier.sp]]]] 4 end
+} -result [list \
+    {xtop.xm3 out in xtop.a_957_369# 0 sky130_fd_pr__special_nfet_01v8} \
+    {xtop.xm4 vpwr in xtop.a_957_369# 0 sky130_fd_pr__nfet_g5v0d10v5} \
+    {xtop.mx1 vdd out 0 0 nshort}]
+
+test devices-missing-body {a kit MOS device without its body node fails} -body {
+    set netlist [dict create subckts {} top {} globals {} tran {}]
+    stress::devices $netlist {{xm1 d g s sky130_fd_pr__pfet_g5v0d10v5}}
+} -returnCodes error -result {xm1: sky130_fd_pr__pfet_g5v0d10v5 needs four nodes (d g s b), got 3}
+
+test listing-body {a body wired otherwise than ngspice has it fails} -body {
+    stress::check_listing {{xtop.xp1 out 0 vhi 0 sky130_fd_pr__pfet_g5v0d10v5} \
+        {xtop.xp2 out 0 vhi vhi sky130_fd_pr__pfet_g5v0d10v5} \
+        {xtop.xinner.xn1 xtop.xinner.n/x[1] out xtop.a_957_369# 0 sky130_fd_pr__nfet_01v8}} \
+        [read_case stress_listing.txt]
+} -returnCodes error -result {ngspice connects xtop.xp1 to out 0 vhi vhi (d g s b), the netlist to out 0 vhi 0}
+
+test junction-plan-shared {parallel devices share their junction vectors} -body {
+    set plan [stress::junction_plan $junction_devices]
+    list [dict get $plan junctions] [dict get $plan devices] [dict get $plan supply]
+} -result {{{xtop.t2 xtop.wso p} {vboost xtop.wso p} {xtop.b2 0 n} {0 0 n}} {{xtop.xcore.xso.xm1 1 2} {xtop.xcore.xsg.xm1 3 4} {xtop.xcore.xso.xm2 1 2}} vdd}
+
+test junction-plan-no-body {a device without a body node fails} -body {
+    stress::junction_plan $pump_devices
+} -returnCodes error -result {xtop.xcore.xso.xm1 has no body node, so its junctions can't be measured}
+
+test junction-plan-polarity {a model that names neither polarity fails} -body {
+    stress::junction_plan {{xtop.m1 a b c d nshort}}
+} -returnCodes error -result {xtop.m1: model nshort names neither a pfet nor an nfet, so its polarity is unknown}
+
+test window-samples {the junction time in steps, and steps that do not divide it} -body {
+    list [lmap step {1e-9 5e-10 5e-11} {stress::window_samples $step}] \
+        [catch {stress::window_samples 2e-9} message] $message \
+        [catch {stress::window_samples 1e-8}]
+} -result {{5 10 100} 1 {a step of 2 ns does not divide the 5 ns junction time into whole samples} 1}
+
+test tran-samples {output samples of the .tran grid} -body {
+    set netlist [stress::read_netlist [list [case stress_hier.sp]]]
+    list [format %.6g [stress::tran_step $netlist]] [stress::tran_samples $netlist]
+} -result {1e-10 400001}
+
+test save-lines-junctions {bodies and the supply are saved with the terminals} -body {
+    stress::save_lines [stress::plan $junction_devices] [stress::junction_plan $junction_devices]
+} -result {{.save v(vboost) v(xtop.gso) v(xtop.t2) v(xtop.gsg) v(xtop.b2) v(vdd) v(xtop.wso)}}
+
+test junction-lines {polarity, ground, a net on its own body, and the doubling window} -body {
+    set plan [stress::junction_plan {
+        {xtop.xp xtop.a_957_369# in vdd xtop.well sky130_fd_pr__pfet_01v8}
+        {xtop.xn out in 0 0 sky130_fd_pr__nfet_01v8}
+    }]
+    stress::junction_lines $plan 2
+} -result [list \
+    {let stress_samples = length(time)} {print stress_samples} \
+    {let stress_first = vecmin(vector(stress_samples) + stress_samples * (v("vdd") lt 1.61))} \
+    {print stress_first} \
+    {if stress_first + 2 lt stress_samples} \
+    {let stress_top = stress_samples - 1 - stress_first} \
+    {let stress_bias = v("xtop.a_957_369#") - v("xtop.well")} \
+    {let stress_window = stress_bias[stress_first, stress_samples - 1]} \
+    {let stress_low = stress_window[0, stress_top - 1]} \
+    {let stress_high = stress_window[1, stress_top]} \
+    {let stress_window = (stress_low + stress_high - abs(stress_low - stress_high)) / 2} \
+    {let stress_low = stress_window[0, stress_top - 2]} \
+    {let stress_high = stress_window[1, stress_top - 1]} \
+    {let stress_window = (stress_low + stress_high - abs(stress_low - stress_high)) / 2} \
+    {let stress_j1 = vecmax(stress_window)} {print stress_j1} \
+    {let stress_bias = v("vdd") - v("xtop.well")} \
+    {let stress_window = stress_bias[stress_first, stress_samples - 1]} \
+    {let stress_low = stress_window[0, stress_top - 1]} \
+    {let stress_high = stress_window[1, stress_top]} \
+    {let stress_window = (stress_low + stress_high - abs(stress_low - stress_high)) / 2} \
+    {let stress_low = stress_window[0, stress_top - 2]} \
+    {let stress_high = stress_window[1, stress_top - 1]} \
+    {let stress_window = (stress_low + stress_high - abs(stress_low - stress_high)) / 2} \
+    {let stress_j2 = vecmax(stress_window)} {print stress_j2} \
+    {let stress_bias = -v("out")} \
+    {let stress_window = stress_bias[stress_first, stress_samples - 1]} \
+    {let stress_low = stress_window[0, stress_top - 1]} \
+    {let stress_high = stress_window[1, stress_top]} \
+    {let stress_window = (stress_low + stress_high - abs(stress_low - stress_high)) / 2} \
+    {let stress_low = stress_window[0, stress_top - 2]} \
+    {let stress_high = stress_window[1, stress_top - 1]} \
+    {let stress_window = (stress_low + stress_high - abs(stress_low - stress_high)) / 2} \
+    {let stress_j3 = vecmax(stress_window)} {print stress_j3} \
+    {let stress_j4 = 0} {print stress_j4} \
+    end]
+
+test parse-junctions {the largest junction figure, with its device and terminal} -body {
+    stress::parse_junctions [stress::junction_plan $junction_devices] \
+        [read_case stress_junction_output.txt] 5
+} -result {max 0.35 device xtop.xcore.xso.xm1 terminal d first 0 samples 12001}
+
+test parse-junctions-missing {a missing junction figure fails} -body {
+    stress::parse_junctions [stress::junction_plan $junction_devices] \
+        [read_case stress_junction_output_missing.txt] 5
+} -returnCodes error -result {no junction figure for xtop.xcore.xsg.xm1 d (stress_j3)}
+
+test parse-junctions-nan {a nan junction figure fails} -body {
+    stress::parse_junctions [stress::junction_plan $junction_devices] \
+        [read_case stress_junction_output_nan.txt] 5
+} -returnCodes error -result {unreadable figure: stress_j2 = nan}
+
+test parse-junctions-garbled {a junction figure with text after it fails} -body {
+    stress::parse_junctions [stress::junction_plan $junction_devices] \
+        [read_case stress_junction_output_garbled.txt] 5
+} -returnCodes error -result {unreadable figure: stress_j1 = 3.50000000e-01 V}
+
+test parse-junctions-no-supply {no sample with the supply in range fails} -body {
+    stress::parse_junctions [stress::junction_plan $junction_devices] \
+        [read_case stress_junction_output_no_supply.txt] 5
+} -returnCodes error -result {v(vdd) never reaches 1.61 V, so no junction bias is counted}
+
+test parse-junctions-late-supply {a supply in range for less than the window fails} -body {
+    regsub -line {^stress_first = .*$} [read_case stress_junction_output.txt] \
+        {stress_first = 1.1996000000e+04} text
+    stress::parse_junctions [stress::junction_plan $junction_devices] $text 5
+} -returnCodes error -result {v(vdd) reaches 1.61 V at sample 11996 of 12001, too late for a window of 5 steps}
+
+test parse-junctions-not-run {output without the sample count fails} -body {
+    stress::parse_junctions [stress::junction_plan $junction_devices] \
+        [read_case stress_output_first.txt] 5
+} -returnCodes error -result {no stress_samples in the output, so the junction measurement did not run}
+
+test parse-junctions-extra {a junction figure of no junction fails} -body {
+    stress::parse_junctions [stress::junction_plan [lrange $junction_devices 0 0]] \
+        [read_case stress_junction_output.txt] 5
+} -returnCodes error -result {figure stress_j3 belongs to no junction}
+
 # The bench command
 
 proc bench {circuit header netlist} {
@@ -204,5 +343,73 @@ test bench-missing-netlist {a missing netlist exits non-zero} -body {
     lassign [bench [case stress_e2e_circuit.sp] $header [case stress_not_there.sp]] code output
     list $code [string match "*stress_not_there.sp is missing*" $output]
 } -result {1 1}
+
+# Junction forward bias through the bench
+
+set junction_cells [case stress_junction_cells.sp]
+
+# The figure and the worst line of one junction case, or the output when it fails
+proc junction_bench {circuit} {
+    lassign [bench $circuit $::header $::junction_cells] code output
+    if {$code || ![regexp -line {^junction_fwd_max = (\S+)$} $output -> value]
+        || ![regexp -line {^junction_worst: (.*)$} $output -> worst]} {
+        return [list $code $output]
+    }
+    return [list $value $worst]
+}
+
+proc near {value expected} {
+    return [expr {abs($value - $expected) < 0.003}]
+}
+
+test bench-junction-hold {a PMOS drain 0.8 V above its well for 20 ns} -body {
+    lassign [junction_bench [case stress_junction_hold.sp]] value worst
+    list [near $value 0.8] $worst
+} -result {1 {xtop.xp d 0.8000}}
+
+test bench-junction-spike {a 3 ns spike to 1.5 V on a long 0.3 V bias counts as 0.3 V} -body {
+    lassign [junction_bench [case stress_junction_spike.sp]] value worst
+    list [near $value 0.3] $worst
+} -result {1 {xtop.xp d 0.3000}}
+
+test bench-junction-edge {a bias held for 5 ns counts, one held for 4 ns does not} -body {
+    lassign [junction_bench [case stress_junction_edge.sp]] value worst
+    list [near $value 0.6] $worst
+} -result {1 {xtop.xp d 0.6000}}
+
+test bench-junction-sign {the same nodes forward-bias a PMOS and reverse-bias an NMOS} -body {
+    lassign [junction_bench [case stress_junction_sign_pmos.sp]] pmos pmos_worst
+    lassign [junction_bench [case stress_junction_sign_nmos.sp]] nmos nmos_worst
+    list [near $pmos 0.5] [near $nmos -0.5] $pmos_worst $nmos_worst
+} -result {1 1 {xtop.xp d 0.5000} {xtop.xn d -0.5000}}
+
+test bench-junction-ramp {bias before VDD reaches 1.61 V is not counted} -body {
+    lassign [junction_bench [case stress_junction_ramp.sp]] value worst
+    list [near $value 0.2] $worst
+} -result {1 {xtop.xp d 0.2000}}
+
+test bench-junction-order {unequal junctions in either order give the same worst} -body {
+    list [junction_bench [case stress_junction_order_ab.sp]] \
+        [junction_bench [case stress_junction_order_ba.sp]]
+} -result {{0.7000 {xb.xp s 0.7000}} {0.7000 {xb.xp s 0.7000}}}
+
+test bench-junction-low-supply {a supply never in range exits non-zero with no figure} -body {
+    lassign [bench [case stress_junction_low_supply.sp] $header $junction_cells] code output
+    list $code [regexp {junction_fwd_max} $output] [string match "*v(vdd) never reaches 1.61 V*" $output]
+} -result {1 0 1}
+
+test bench-junction-step {a .tran step that does not divide 5 ns exits non-zero} -body {
+    set circuit [makeFile [string map {".tran 1n" ".tran 2n"} [read_case stress_junction_hold.sp]] \
+        stress_junction_step.sp]
+    lassign [bench $circuit $header $junction_cells] code output
+    list $code [string match "*step of 2 ns does not divide*" $output]
+} -result {1 1}
+
+test bench-junction-no-supply-net {a circuit without the supply net exits non-zero} -body {
+    set circuit [makeFile [regsub -line {^vsupply .*$} [read_case stress_junction_hold.sp] {}] \
+        stress_junction_no_vdd.sp]
+    lassign [bench $circuit $header $junction_cells] code output
+    list $code [regexp {junction_fwd_max} $output]
+} -result {1 0}
 
 cleanupTests
