@@ -35,7 +35,7 @@ vclk clksource 0 pulse({vdd} 0 {tstart} 2n 2n {0.5*period - 2n} {period})
 rclk clksource clk 1k
 
 * comparator and one standard-cell input
-xcomparator inp tap clk out vdd 0 taibs_comparator
+xcomparator inp tap clk vdd out vdd 0 taibs_comparator
 cload out 0 5f
 
 * output latch reset

@@ -1,12 +1,16 @@
 * TAIBS pump core alone: start-up from zero into 100 pF and 3 uA, clock running
 .include ../cells/taibs_cvsl.spice
 .include ../cells/taibs_switch.spice
+.include ../cells/taibs_wellsel.spice
+.include ../cells/taibs_wellmax.spice
 .include ../cells/taibs_nonoverlap.spice
 .include ../cells/taibs_core.spice
-.param vdd=1.8 fclk=1e7
+.param vdd=1.8 fclk=1e7 tclock=300n
 
-vsupply vdd 0 {vdd}
-vclock clock_source 0 pulse(0 {vdd} {0.5/fclk} 2n 2n {0.5/fclk-2n} {1/fclk})
+* The supply ramps up with the clock held low, so that the core powers up
+* idle in phase 2 as it does in the whole circuit under reset.
+vsupply vdd 0 pwl(0 0 200n {vdd})
+vclock clock_source 0 pulse(0 {vdd} {tclock} 2n 2n {0.5/fclk-2n} {1/fclk})
 rclock clock_source gclk 1k
 
 xcore gclk vboost vdd 0 taibs_core
@@ -14,9 +18,15 @@ cload vboost 0 100p
 iload vboost 0 3u
 
 .ic v(vboost)=0 v(xcore.t1)=0 v(xcore.t2)=0 v(xcore.b2)=0
-+ v(xcore.ws1)=0 v(xcore.wsf)=0 v(xcore.ws12)=0 v(xcore.wso)=0
++ v(xcore.ws1)=0 v(xcore.ws12)=0 v(xcore.wso)=0
 
-.save v(vboost) v(xcore.t2) i(vsupply)
+* blocking windows, observers only
+.include blocking_windows.sp
+
+.csparam tclock={tclock}
+.save v(vboost) v(xcore.t1) v(xcore.t2) v(xcore.b2) v(vdd) i(vsupply)
++ v(xcore.gs1) v(xcore.gsf) v(xcore.gs12) v(xcore.gso)
++ v(window_s1) v(window_sf) v(window_s12) v(window_so)
 .tran 1n 26u
 
 .control
@@ -24,10 +34,23 @@ iload vboost 0 3u
 stop when v(vboost) > 3.7
 run
 meas tran reached when v(vboost)=3.6 rise=1
-let t_start_us = 1e6 * (reached - 50n)
+let t_start_us = 1e6 * (reached - tclock)
 meas tran t2_peak max v(xcore.t2)
 meas tran isupply avg i(vsupply) from=1u to=reached
 let idd_startup_ua = -1e6 * isupply
 print t_start_us idd_startup_ua
+
+* Largest source-gate voltage of each switch while it must block, taken from
+* the side that would conduct backward (t1 for S1, t2 for S12, the rail for
+* So), and from either side for Sf, which must not conduct at all while Sg
+* holds b2. Counted once VDD is within its range, from 1.61 V.
+let supplied = v(vdd) ge 1.61
+let high_sf = (v(xcore.t1) + v(xcore.b2) + abs(v(xcore.t1) - v(xcore.b2))) / 2
+let block_s1_v = vecmax((v(xcore.t1) - v(xcore.gs1)) * (v(window_s1) gt 0.5) * supplied)
+let block_sf_v = vecmax((high_sf - v(xcore.gsf)) * (v(window_sf) gt 0.5) * supplied)
+let block_s12_v = vecmax((v(xcore.t2) - v(xcore.gs12)) * (v(window_s12) gt 0.5) * supplied)
+let block_so_v = vecmax((v(vboost) - v(xcore.gso)) * (v(window_so) gt 0.5) * supplied)
+let block_vsg_max = max(max(block_s1_v, block_sf_v), max(block_s12_v, block_so_v))
+print block_s1_v block_sf_v block_s12_v block_so_v block_vsg_max
 .endc
 .end

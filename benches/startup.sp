@@ -1,27 +1,34 @@
 * TAIBS start-up from zero into 100 pF and 3 uA
 .include taibs_cells.sp
 .include taibs_fixture.sp
+vsupply vdd 0 {vdd}
 
 * the stated load, beside the fixture's 100 pF and mux switch
 iload vboost 0 3u
 
 * everything that holds charge starts empty
 .ic v(vboost)=0 v(xtop.xcore.t1)=0 v(xtop.xcore.t2)=0 v(xtop.xcore.b2)=0
-+ v(xtop.xcore.ws1)=0 v(xtop.xcore.wsf)=0 v(xtop.xcore.ws12)=0 v(xtop.xcore.wso)=0
++ v(xtop.xcore.ws1)=0 v(xtop.xcore.ws12)=0 v(xtop.xcore.wso)=0
 
 .csparam enable_level={vdd/2}
 .save v(vboost) v(en)
 .tran 1n 26u
 
 .control
-* Stop once past the threshold: the rest of the 26 us would only cost time.
-* In this circuit ngspice reports the pause as "Too many iterations without
-* convergence"; the measures read only the accepted points before it.
-stop when v(vboost) > 3.7
+* Run until the rail is near its threshold, then 3 us on into regulation, so
+* that the overshoot at the end of start-up, where the first skip comes one
+* decision late, is seen. The rest of the 26 us would only cost time. Stop
+* conditions take literals, not parameters.
+stop when v(vboost) > 3.9
 run
+let run_to = time[length(time) - 1] + 3u
+delete all
+stop when time > $&run_to
+resume
 meas tran enabled when v(en)=enable_level rise=1
 meas tran reached when v(vboost)=3.6 rise=1
 let t_start_us = 1e6 * (reached - enabled)
-print t_start_us
+meas tran vout_peak max v(vboost) from=reached to=run_to
+print t_start_us vout_peak
 .endc
 .end

@@ -2,8 +2,8 @@
 .param vdd=1.8 vref=0.9 fclk=1e7
 
 * supplies
-* The mux switch has a supply of its own, so that the TAIBS supply current is read alone.
-vsupply vdd 0 {vdd}
+* Each bench gives vsupply, the TAIBS supply, itself. The mux switch has a
+* supply of its own, so that the TAIBS supply current is read alone.
 vmuxsupply vddmux 0 {vdd}
 
 * clock, reference and control through their source resistance

@@ -1,9 +1,17 @@
 * taibs_comparator: StrongARM latch and SR latch, deciding on the falling edge of clk
-.subckt taibs_comparator inp inn clk out vdd vss
+.subckt taibs_comparator inp inn clk rst_n out vdd vss
+
+* strobe delay
+* The decision waits about 5 ns after the falling clock edge, so that So is
+* off and the rail has settled after the packet when the tap is sampled.
+xmdly1n strobe1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdly1p strobe1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdly2n strobe strobe1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdly2p strobe strobe1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * clock inversion
-xmclkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmclkp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmclkn clkb strobe vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmclkp clkb strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * kickback neutralization
 * The input pair pulls about 17 fC from each input when the tail turns on and its
@@ -60,7 +68,16 @@ xmresn2 out outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xmresp1 resmid reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmresp2 out outb resmid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* reset to below
+* While rst_n is low the latch holds out high, so that its state is defined
+* and no decision made before the reset is released can set ready.
+xmrstp rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmrstn rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrsto outb rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * estimated wire loads
+cwire_strobe1 strobe1 vss 1f
+cwire_strobe strobe vss 2f
 cwire_clkb clkb vss 3f
 cwire_clkd clkd vss 1f
 * includes the MIM bottom plates

@@ -2,48 +2,84 @@
 .subckt taibs_core gclk vboost vdd vss
 
 * edge order
-xorder gclk s1on sfon soon s12on sgon b1hi vdd vss taibs_nonoverlap
+xorder gclk s1on sfon soon s12on sgon b1hi w12on woon vdd vss taibs_nonoverlap
 
 * shifter input polarity
 xinvs1 s1on s1off vdd vss taibs_core_inv
 xinvsf sfon sfoff vdd vss taibs_core_inv
 xinvso soon sooff vdd vss taibs_core_inv
 xinvs12 s12on s12off vdd vss taibs_core_inv
+xinvw12 w12on w12off vdd vss taibs_core_inv
+xinvwo woon wooff vdd vss taibs_core_inv
 
-* S1, VDD to t1 in phase 1
-* 30 um: only VDD of gate drive at the start, and C1 must settle in 45 ns.
-xs1 vdd t1 gs1 ws1 vss taibs_switch width=30
-xls1 s1on s1off gs1n gs1 ws1 vdd vss taibs_cvsl
+* S1, VDD to t1 in phase 1, well ws1 on the higher of the two
+* Three units: only VDD of gate drive at ss_cold, and C1 must settle in 45 ns.
+* t1 stays within VDD of VDD, so a low-threshold pair can select the well. It
+* also holds the well on VDD at power-up, when sharing with C2 leaves t1
+* below VDD in phase 2.
+xs1a vdd t1 gs1 ws1 taibs_switch
+xs1b vdd t1 gs1 ws1 taibs_switch
+xs1c vdd t1 gs1 ws1 taibs_switch
+xws1 vdd t1 ws1 taibs_wellmax
+* The S1 and Sf shifters run from t1, the higher terminal whenever they block.
+xls1 s1on s1off gs1n gs1 t1 vdd vss taibs_cvsl
+xfl1 vdd s1off gs1 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Sf, the Fibonacci series switch, t1 to b2 in phase 1
-* 30 um: like S1, its gate swings only a VDD below t1.
-xsf t1 b2 gsf wsf vss taibs_switch width=30
-xlsf sfon sfoff gsfn gsf wsf vdd vss taibs_cvsl
+* Sf, the Fibonacci series switch, t1 to b2 in phase 1, well on t1
+* t1 is never below b2, so the well sits on the source and Sf has no body effect.
+xsfa t1 b2 gsf t1 taibs_switch
+xsfb t1 b2 gsf t1 taibs_switch
+xsfc t1 b2 gsf t1 taibs_switch
+xlsf sfon sfoff gsfn gsf t1 vdd vss taibs_cvsl
+xflf vdd sfoff gsf vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* S12, t1 to t2 in phase 2
-* 10 um: about 3 V of gate drive once pumping.
-xs12 t1 t2 gs12 ws12 vss taibs_switch width=10
+* S12, t1 to t2 in phase 2, well ws12 on the higher of the two
+* t1 is the higher from b1 rising to b1 falling, t2 otherwise. The well
+* selector moves to t1 a stage after b1 rises, since t2 is still above t1
+* between Sg grounding b2 and b1 rising, and back to t2 before b1 falls.
+* Meanwhile t1 can lead the well briefly, which lets S12 conduct early in
+* its own direction. The shifter runs from the same well.
+xs12 t1 t2 gs12 ws12 taibs_switch
+xws12 t1 t2 ws12 w12t1 w12t2 taibs_wellsel
+xlw12 w12on w12off w12t2 w12t1 ws12 vdd vss taibs_cvsl
 xls12 s12on s12off gs12n gs12 ws12 vdd vss taibs_cvsl
+* native follower from VDD under the off gate
+* Early in start-up ws12 is below the thick-oxide thresholds and the shifter
+* cannot lift the gate. The native device holds it within about 0.5 V of VDD
+* while S12 is off, and is cut off once the shifter takes the gate higher.
+xfl12 vdd s12off gs12 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* So, t2 to the rail in phase 1
-* 10 um: the gate swings the whole 4 to 5 V of t2.
-xso t2 vboost gso wso vss taibs_switch width=10
-xlso soon sooff gson gso wso vdd vss taibs_cvsl
+* So, t2 to the rail in phase 1, well wso on the higher of the two
+* t2 passes the rail only after S1 has begun to recharge t1. The t2 side of
+* the well turns on a few ns after S1, when t2 is close to the rail, and So
+* a few ns later still, once t2 has passed it. Otherwise a cross-coupled pair
+* holds the well: the rail is the higher in phase 2 once regulating, but t2
+* early in start-up. So's shifter runs from the rail, so that So blocks it
+* even while the well follows a t2 that has not yet passed it.
+xso t2 vboost gso wso taibs_switch
+xwso t2 vboost wso wot2 t2 taibs_wellsel
+xwsox t2 vboost wso vboost t2 taibs_wellsel
+xlwo woon wooff wovb wot2 wso vdd vss taibs_cvsl
+xlso soon sooff gson gso vboost vdd vss taibs_cvsl
+* native follower under the off gate, as for S12
+xflo vdd sooff gso vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Sg, b2 to ground in phase 2
-* 20 um of thick oxide: b2 can be lifted above VDD if the edge order fails.
+* 20 um of thick oxide: b2 sits a VDD below t1 when Sf is on.
 xsg b2 sgg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4
 + ad=2.9 as=4.35 pd=21.16 ps=31.74
 xsgd1 sgon sgn vdd vss taibs_core_inv
 xsgd2 sgn sgg vdd vss taibs_core_inv
 
-* b1 driver, tapered by about 3
-* 16 um NMOS: it is in series with S1 while C1 recharges.
+* b1 driver
+* 16 um NMOS: it is in series with S1 while C1 recharges. The stage before it
+* is kept weak, so that b1 takes about 1 ns to swing. A faster edge lifts t1
+* quicker than the shifters can lift the S1 and Sf gates behind it.
 xb1d1 b1hi b1n1 vdd vss taibs_core_inv
-xmb1p2 b1n2 b1n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb1n2 b1n2 b1n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb1p3 b1n3 b1n2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xmb1n3 b1n3 b1n2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmb1p2 b1n2 b1n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb1n2 b1n2 b1n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb1p3 b1n3 b1n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb1n3 b1n3 b1n2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmb1p4 b1 b1n3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xmb1n4 b1 b1n3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
@@ -59,24 +95,6 @@ xc2b t2 b2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc2c t2 b2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc2d t2 b2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* estimated wiring and bottom plates, removed once the core is extracted
-* Bottom plates: 2500 um2 of metal 3 at about 0.04 fF/um2 with fringe.
-cbp1 b1 vss 100f
-cbp2 b2 vss 100f
-cw_t1 t1 vss 30f
-cw_t2 t2 vss 30f
-cw_b1 b1 vss 30f
-cw_b2 b2 vss 30f
-cw_vboost vboost vss 40f
-cw_gs1 gs1 vss 8f
-cw_gsf gsf vss 8f
-cw_gs12 gs12 vss 8f
-cw_gso gso vss 8f
-cw_ws1 ws1 vss 10f
-cw_wsf wsf vss 10f
-cw_ws12 ws12 vss 10f
-cw_wso wso vss 10f
-cw_sgg sgg vss 5f
 .ends taibs_core
 
 * logic inverter

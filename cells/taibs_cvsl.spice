@@ -2,10 +2,12 @@
 .subckt taibs_cvsl in inb out outb vhi vdd vss
 
 * cross-coupled load
-* Narrow and long: the pull-downs must win against them with only VDD of
-* gate drive on the cascodes, and their fight current comes from a pump node.
-xmp1 outb out vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmp2 out outb vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* 2 um, narrow against the switches: the pull-downs still win with only VDD
+* on the cascodes at ss_cold and a 5.1 V rail. Any narrower and S1 and Sf,
+* whose rail is t1 at about VDD when they turn off, are too slow for the edge
+* order, and So does not turn off while the rail is low during start-up.
+xmp1 outb out vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2 out outb vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascodes, gate at VDD
 * They hold the input devices below VDD and take the whole rail between them.

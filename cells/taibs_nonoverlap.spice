@@ -1,62 +1,80 @@
 * taibs_nonoverlap: two-phase non-overlapping clock with ordered taps
-.subckt taibs_nonoverlap ck s1 sf so s12 sg b1 vdd vss
+.subckt taibs_nonoverlap ck s1 sf so s12 sg b1 w12 wo vdd vss
 
-* Phase 1 (ck high) turns on s1 and sf, then so, and drives b1 low.
-* Phase 2 (ck low) drives b1 high with sg, then turns on s12.
-* Each phase starts only once the other's chain has run out (p1end, p2end).
+* One delay line, and each tap decodes its window from two points of the
+* same parity. A window turns on at its later point and off at its earlier
+* one, so a tap that must turn on late and off early holds the order at both
+* edges. Even points follow ck, odd points are inverted.
+* Phase 1 (ck high): Sg off (e0), S12 off and its well to t2 (e1), b1 falls
+* (e4), S1 and Sf on (e8), the So well to t2 (e16), So on (e20).
+* Phase 2 (ck low): S1, Sf, So and the So well off (e0), Sg on (e4), b1 rises
+* (e6), the S12 well to t1 (e7), S12 on (e9).
 
-* input inverter
-xckn ck ckb vdd vss taibs_nonoverlap_inv
+* input buffer
+xin1 ck e0n vdd vss taibs_nonoverlap_inv
+xin2 e0n e0 vdd vss taibs_nonoverlap_inv
 
-* cross-coupled NOR pair
-xnor1 p1start ckb p2end vdd vss taibs_nonoverlap_nor
-xnor2 p2start ck p1end vdd vss taibs_nonoverlap_nor
+* delay line, one slow inverter a point
+xd1 e0 e1 vdd vss taibs_nonoverlap_slow
+xd2 e1 e2 vdd vss taibs_nonoverlap_slow
+xd3 e2 e3 vdd vss taibs_nonoverlap_slow
+xd4 e3 e4 vdd vss taibs_nonoverlap_slow
+xd5 e4 e5 vdd vss taibs_nonoverlap_slow
+xd6 e5 e6 vdd vss taibs_nonoverlap_slow
+xd7 e6 e7 vdd vss taibs_nonoverlap_slow
+xd8 e7 e8 vdd vss taibs_nonoverlap_slow
+xd9 e8 e9 vdd vss taibs_nonoverlap_slow
+xd10 e9 e10 vdd vss taibs_nonoverlap_slow
+xd11 e10 e11 vdd vss taibs_nonoverlap_slow
+xd12 e11 e12 vdd vss taibs_nonoverlap_slow
+xd13 e12 e13 vdd vss taibs_nonoverlap_slow
+xd14 e13 e14 vdd vss taibs_nonoverlap_slow
+xd15 e14 e15 vdd vss taibs_nonoverlap_slow
+xd16 e15 e16 vdd vss taibs_nonoverlap_slow
+xd17 e16 e17 vdd vss taibs_nonoverlap_slow
+xd18 e17 e18 vdd vss taibs_nonoverlap_slow
+xd19 e18 e19 vdd vss taibs_nonoverlap_slow
+xd20 e19 e20 vdd vss taibs_nonoverlap_slow
 
-* phase 1 chain
-xd11 p1start p1n1 vdd vss taibs_nonoverlap_slow
-xd12 p1n1 p1a vdd vss taibs_nonoverlap_slow
-xd13 p1a p1n3 vdd vss taibs_nonoverlap_slow
-xd14 p1n3 p1n4 vdd vss taibs_nonoverlap_slow
-xd15 p1n4 p1n5 vdd vss taibs_nonoverlap_slow
-xd16 p1n5 p1b vdd vss taibs_nonoverlap_slow
-xd17 p1b p1n7 vdd vss taibs_nonoverlap_slow
-xd18 p1n7 p1end vdd vss taibs_nonoverlap_slow
+* phase 2 windows, high while ck is low
+xsgnor sgw e0 e4 vdd vss taibs_nonoverlap_nor
+xb1nor b1w e4 e6 vdd vss taibs_nonoverlap_nor
+xs12nand s12wn e1 e9 vdd vss taibs_nonoverlap_nand
+xs12inv s12wn s12w vdd vss taibs_nonoverlap_inv
+xw12nand w12wn e1 e7 vdd vss taibs_nonoverlap_nand
+xw12inv w12wn w12w vdd vss taibs_nonoverlap_inv
 
-* phase 2 chain
-* S12 taps two stages after b1 and Sg, but b1 falls only at the end of the
-* chain, well after S12 is off.
-xd21 p2start p2n1 vdd vss taibs_nonoverlap_slow
-xd22 p2n1 p2a vdd vss taibs_nonoverlap_slow
-xd23 p2a p2n3 vdd vss taibs_nonoverlap_slow
-xd24 p2n3 p2b vdd vss taibs_nonoverlap_slow
-xd25 p2b p2n5 vdd vss taibs_nonoverlap_slow
-xd26 p2n5 p2n6 vdd vss taibs_nonoverlap_slow
-xd27 p2n6 p2n7 vdd vss taibs_nonoverlap_slow
-xd28 p2n7 p2end vdd vss taibs_nonoverlap_slow
+* phase 1 windows, high while ck is high
+xs1nand s1wn e0 e8 vdd vss taibs_nonoverlap_nand
+xs1inv s1wn s1w vdd vss taibs_nonoverlap_inv
+xwonand wown e0 e16 vdd vss taibs_nonoverlap_nand
+xwoinv wown wow vdd vss taibs_nonoverlap_inv
+xsonand sown e0 e20 vdd vss taibs_nonoverlap_nand
+xsoinv sown sow vdd vss taibs_nonoverlap_inv
 
-* output taps, two inverters each so that every load sits off the chain
-xb1s1 p1a s1n vdd vss taibs_nonoverlap_inv
-xb2s1 s1n s1 vdd vss taibs_nonoverlap_inv
-xb1sf p1a sfn vdd vss taibs_nonoverlap_inv
-xb2sf sfn sf vdd vss taibs_nonoverlap_inv
-xb1so p1b son vdd vss taibs_nonoverlap_inv
-xb2so son so vdd vss taibs_nonoverlap_inv
-xb1s12 p2b s12n vdd vss taibs_nonoverlap_inv
-xb2s12 s12n s12 vdd vss taibs_nonoverlap_inv
-xb1sg p2a sgn vdd vss taibs_nonoverlap_inv
+* output buffers, two inverters each so that every load sits off the line
+xb1sg sgw sgn vdd vss taibs_nonoverlap_inv
 xb2sg sgn sg vdd vss taibs_nonoverlap_inv
-
-* b1 rises with p2a but falls only with p2end
-* It must stay high until s12 and sg are off, and fall before s1 and sf turn on.
-xb1or b1or p2n1 p2n7 vdd vss taibs_nonoverlap_nand
-xb1b1 b1or b1n vdd vss taibs_nonoverlap_inv
-xb1b2 b1n b1 vdd vss taibs_nonoverlap_inv
+xb1b1 b1w b1n vdd vss taibs_nonoverlap_inv
+xb2b1 b1n b1 vdd vss taibs_nonoverlap_inv
+xb1s12 s12w s12n vdd vss taibs_nonoverlap_inv
+xb2s12 s12n s12 vdd vss taibs_nonoverlap_inv
+xb1w12 w12w w12n vdd vss taibs_nonoverlap_inv
+xb2w12 w12n w12 vdd vss taibs_nonoverlap_inv
+xb1s1 s1w s1n vdd vss taibs_nonoverlap_inv
+xb2s1 s1n s1 vdd vss taibs_nonoverlap_inv
+xb1sf s1w sfn vdd vss taibs_nonoverlap_inv
+xb2sf sfn sf vdd vss taibs_nonoverlap_inv
+xb1wo wow won vdd vss taibs_nonoverlap_inv
+xb2wo won wo vdd vss taibs_nonoverlap_inv
+xb1so sow son vdd vss taibs_nonoverlap_inv
+xb2so son so vdd vss taibs_nonoverlap_inv
 .ends taibs_nonoverlap
 
-* delay stage, long channel for about 1 ns a stage at tt
+* delay stage, long channel for about 0.5 ns a stage at tt
 .subckt taibs_nonoverlap_slow a y vdd vss
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.2 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.95 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends taibs_nonoverlap_slow
 
 * plain inverter

@@ -5,7 +5,7 @@ xclkin clk ck vdd vss taibs_clkin
 xctrl ck rst_n en below gclk ready vdd vss taibs_ctrl
 xcore gclk vboost vdd vss taibs_core
 xdivider vboost tap vss taibs_divider
-xcomparator vref tap ck below vdd vss taibs_comparator
+xcomparator vref tap ck rst_n below vdd vss taibs_comparator
 
 * reference decoupling, 2 pF
 * With the 1 kOhm source it takes the comparator's kick on the reference side.
