@@ -5,14 +5,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= regulation
 
-.PHONY: typical test tcltest signoff bench divider review-runs
+.PHONY: typical test tcltest signoff bench divider review-runs layout crossings
 
 # The whole circuit at the typical corner, with its figures.
 typical:
 	$(SIGNOFF) sim signoff/taibs.toml regulation startup stress --corner tt --samples 0 --out build/typical
 
-# The Tcl tests, then every configuration signed off whole.
-test: tcltest signoff
+# The Tcl tests, then every configuration signed off whole, on a fresh layout.
+test: tcltest layout signoff
 
 tcltest:
 	tclsh tests/all.tcl
@@ -28,6 +28,10 @@ signoff:
 bench:
 	$(SIGNOFF) sim signoff/taibs.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/bench/$(BENCH)-$(CORNER)
 
+# The pump core's layout, drawn by its script into build/layout.
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/taibs_core.tcl
+
 # The divider is typed out by its script.
 divider: cells/taibs_divider.spice
 
@@ -39,3 +43,9 @@ review-runs:
 	$(SIGNOFF) sim signoff/taibs.toml startup --corner ss_cold --out build/review/startup-ss_cold
 	$(SIGNOFF) sim signoff/taibs.toml stress regulation --corner ff_hot --samples 0 --out build/review/ff_hot
 	$(SIGNOFF) sim signoff/taibs.toml ron --corner ss_cold,ff_hot --out build/review/ron
+
+# Each block's shortest bench at the crossings of the ranges, outside CI;
+# the figures are recorded in doc/crossings.rst with the run.
+CROSSINGS := slow_cold,fast_hot_low,slow_passives_fast,fast_passives_slow
+crossings:
+	$(SIGNOFF) sim signoff/crossings/taibs_crossings.toml clkin nonoverlap cvsl switch comparator ctrl ron core --corner $(CROSSINGS) --samples 0 --out build/crossings
