@@ -41,39 +41,128 @@ b2). At 10 MHz this gives an output resistance of about 40 kOhm, against the
 thesis's 15 pF at 1 MHz (about 130 kOhm for the same structure), in a tenth
 of the capacitor area.
 
-Well reservoirs
----------------
+Switches and their wells
+------------------------
 
-The first run of the core bench at tt did not pump beyond 2.9 V. When a
-switch turns off, both of its terminals are still equal, so the well selector
-is off, and the shifter takes the whole gate charge (about 60 fF for the
-30 um switches) out of the few tens of fF on the well. The well collapsed to
-about 1 V, the gate followed it, and S1 returned C1's charge to VDD as soon as
-b1 rose. Each switch now has a 1 pF MIM capacitor from its well to ground.
-The well then works as a peak detector of the higher terminal, and the
-shifter's gate charge costs it a droop of a few percent (failure note
-*Well collapse at turn-off*).
+The first cut held each well on the higher terminal through a cross-coupled
+pair of thick-oxide PMOS and a 1 pF reservoir. A thick-oxide selector only
+conducts once a terminal is about |Vth| (1.0 to 1.2 V) above the well, so in
+practice the p+ junctions recharged the wells every period, and the gates,
+whose off level was the lagging well, let S1 and Sf conduct backwards when b1
+rose (design review, findings 9 and 10). We rebuilt the switches so that each
+well is held by a channel and each gate's off level is a node that is never
+below the terminal it must block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 34 34
+
+   * - Switch
+     - Terminals
+     - Well
+     - Shifter rail (gate off level)
+   * - S1
+     - VDD to t1, three units
+     - ws1, from a cross-coupled pair of low-threshold PMOS (taibs_wellmax)
+     - t1
+   * - Sf
+     - t1 to b2, three units
+     - tied to t1, which is never below b2
+     - t1
+   * - S12
+     - t1 to t2
+     - ws12, to t1 a stage after b1 rises and to t2 before b1 falls, each side
+       driven full swing by its own shifter (taibs_wellsel)
+     - ws12
+   * - So
+     - t2 to vboost
+     - wso, to t2 from a few ns after S1 turns on to the end of phase 1, and
+       otherwise held by a thick cross-coupled pair
+     - vboost
+
+S1's two terminals are never more than VDD apart, so thin oxide is enough for
+its well selector, and a low-threshold pair switches within about 0.4 V of
+the crossing, below the junctions' knee. That pair also covers power-up: the
+core idles in phase 2, C1 and C2 share the charge that b1 pushes in, and t1
+settles near 1.1 V, below VDD.
+
+Sf has no body effect at all, since its well sits on its source. S1 and Sf
+have only VDD of gate drive at ss_cold, so they are three 10 um units each.
+S12 and So have 3 V or more and one unit each.
+
+Every switch gate also has a native NMOS (nfet_05v0_nvt) follower from VDD,
+on while its switch is off. Early in start-up the pump nodes that power the
+shifters are below the thick-oxide thresholds, and a shifter cannot lift a
+gate. The follower holds it within about 0.5 V of VDD, and is cut off once
+the shifter takes the gate higher.
+
+So's shifter runs from the rail rather than from wso, because wso follows t2
+for a few ns before t2 has passed the rail, and So must still block the rail
+then.
 
 Edge order
 ----------
 
 The thesis's two-phase generator (section 2.5) gives one dead time between
-two phases. TAIBS needs a fixed order inside each phase (S12 and Sg off, b1
-falls, S1 and Sf on, So on; then the reverse), because Sf conducting while t1
-is still high lifts t2 toward 6 V. The non-overlap generator has two
-cross-coupled NOR chains of eight long-channel inverters and takes each
-switch from its own tap. b1 rises early in phase 2 and falls only at the end
-of the chain, after S12 and Sg are off. The dead time is 5.0 ns at tt, 7.1 ns
-at ss_cold and 4.0 ns at ff_hot (nonoverlap bench, in the sign-off run of
-2026-12-24 that the README names).
+two phases. TAIBS needs a fixed order inside each phase, because Sf
+conducting while t1 is still high lifts t2 toward 6 V, and S1 or Sf still on
+when b1 rises returns charge to VDD. The generator is one delay line of 20
+long-channel inverters. Each tap decodes its window from two points of the
+line, turning on at the later point and off at the earlier one, so one line
+gives the order at both clock edges:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Point
+     - Phase 1 (clock high)
+     - Phase 2 (clock low)
+   * - e0
+     - Sg off
+     - S1, Sf, So and So's well off
+   * - e1
+     - S12 off, S12's well to t2
+     -
+   * - e4
+     - b1 falls
+     - Sg on
+   * - e6
+     -
+     - b1 rises
+   * - e7
+     -
+     - S12's well to t1
+   * - e8
+     - S1 and Sf on
+     -
+   * - e9
+     -
+     - S12 on
+   * - e16
+     - So's well to t2
+     -
+   * - e20
+     - So on
+     -
+
+So waits until e20 because t2 passes the rail only once S1 has begun to
+recharge t1, which is slow at ss_cold. The b1 driver's output stage is driven
+through a weak stage, so that b1 takes about 1 ns to swing and the shifters
+can keep the S1 and Sf gates with t1 as it rises.
 
 Regulation
 ----------
 
 The thesis's pumps were unregulated. TAIBS regulates by skipping clock
 periods. A StrongARM comparator clocked by the ungated clock compares the
-divider tap with the 0.9 V reference at each falling edge. Its decision goes
-through the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1), whose latch
+divider tap with the 0.9 V reference a few ns after each falling edge. Its
+strobe runs through two long-channel inverters, so that So is off and the
+packet has landed when the tap is sampled. While rst_n is low its output
+latch is held at "below", so that no decision made before reset is released
+can set ready.
+
+The decision goes through the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1), whose latch
 is open while the clock is low, so one decision allows at most one packet in
 the next high phase. The divider is 44 equal res_high_po units, ten below the
 tap, with a matched 1.0 pF / 3.4 pF MIM divider beside it so that the
@@ -82,7 +171,10 @@ comparator's kick at the 0.7 MOhm tap stays small.
 Simulation
 ----------
 
-The whole circuit is simulated with ngspice's Gear integration. With the
+The whole circuit is simulated with ngspice's Gear integration. The pump core
+is drawn (layout/taibs_core.tcl), and every whole-circuit bench simulates its
+extraction. The kit's cells in taibs_ctrl are simulated from the kit's own
+layout, extracted, because their SPICE has no junction areas. With the
 default trapezoidal rule and a 1 ns step, ringing at the internal nodes of the
 kit's flip-flop cleared the ready flag for single clock phases
 (failure note *Trapezoidal ringing in the flip-flop*).

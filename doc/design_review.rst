@@ -82,6 +82,122 @@ core is not drawn yet) and name the run that made them.
        run and fail when it is missing.
      - not built yet (pending row extracted_core)
 
+Review of the first cut
+-----------------------
+
+The first cut, with every block as transistors, was read as at a design
+review, with the waveforms of its pump nodes, gates and wells. Its findings
+carry the numbers of the plan's review record, and the table says how each
+is now covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The wells were recharged through their junctions, by up to 1.14 V at
+       ff_hot in regulation.
+     - blocks the review
+     - Each well is held by a channel: S1's by a thin low-threshold pair, Sf's
+       tied to t1, S12's and So's by selectors driven full swing from their
+       own shifters (design note, *Switches and their wells*).
+     - stress bench, figure junction_fwd_max, row junction_forward of the
+       project's own; still unmet early in start-up (signoff/pending)
+   * - 10
+     - S1 and Sf conducted backwards when b1 rose, their off level being the
+       lagging well.
+     - risks startup_time and output_low
+     - The S1 and Sf shifters run from t1, the edge order gives them 3 ns or
+       more to turn off, b1's edge is slowed to about 1 ns, and a native
+       follower holds each off gate near VDD while the pump nodes are low.
+     - core bench, figure block_vsg_max, row switch_blocking
+   * - 11
+     - So turned on while t2 was still 0.44 to 0.51 V below the rail at
+       ss_cold.
+     - risks output_low and startup_time
+     - So turns on at e20 of the delay line, its well's t2 side at e16.
+     - regulation bench, figure so_margin_v, row so_margin; rail_dip_mv
+       removed. In start-up some packets still turn on early
+       (signoff/pending, so_margin_startup).
+   * - 12
+     - The end of start-up was judged by no row.
+     - risks output_high
+     - The startup bench runs on 3 us past the rail reaching 3.9 V.
+     - startup bench, figure vout_peak, row startup_peak
+   * - 13
+     - The kit's cells in taibs_ctrl ran with no junction areas.
+     - minor
+     - They are simulated from the kit's layout, extracted (parasitics "c").
+     - the run folders' cells.spice, which lists them as extracted by Magic
+   * - 14
+     - The comparator decided before So was off.
+     - minor
+     - So turns off at the head of the delay line, and the comparator's
+       strobe waits 2.3 ns (tt) behind two long-channel inverters.
+     - comparator bench, figure delay_ns
+   * - 15
+     - The comparator's SR latch and ready started undefined.
+     - minor
+     - rst_n holds the latch at "below" while low.
+     - whole-circuit benches; ready is judged by the logic bench once it
+       exists (signoff/pending, ready_flag_step)
+
+Review of the new switch scheme
+-------------------------------
+
+The new switch scheme was reviewed by a reviewer who had no part in it, with
+the specification, the plan and the scheme's cells. The review ran the core,
+regulation and stress benches and decks of its own at ss_cold and ff_hot,
+with every pump node saved, and reasoned through the en and rst_n paths
+without simulating slow supply ramps. It reported five faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Early in start-up at ss_cold So's well floated at 1.1 V while t2 stood
+       0.74 V above it for 6.2 ns, because the well's shifter had no usable
+       rail.
+     - row missed
+     - A thick cross-coupled pair joins the timed selector on wso.
+     - stress bench; the row is still missed (signoff/pending)
+   * - R2
+     - S12's well moved to t1 at e5, before b1 rose, while t2 was still above
+       t1: 0.74 V of source-gate voltage in regulation at ss_cold.
+     - risks switch_blocking
+     - The well moves at e7, a stage after b1 rises.
+     - core bench, row switch_blocking
+   * - R3
+     - Shifters pull down the well they run from, and So's gate followed wso
+       down; the follower later lifted So's gate above a low rail.
+     - row missed
+     - So's shifter runs from the rail. The follower still lifts its output
+       above a rail under about 1.3 V.
+     - stress and core benches; junction_forward still missed
+   * - R4
+     - With en low and the rail loaded, t2 ends more than 0.6 V above So's
+       well after about 50 us at ss_cold.
+     - risks junction_forward
+     - none yet
+     - no bench yet (signoff/pending, en_low_under_load)
+   * - R5
+     - During start-up at ss_cold So turns on before t2 passes the rail in a
+       third of the packets, worst -0.52 V.
+     - minor
+     - none yet; start-up is still well inside its limit
+     - signoff/pending, so_margin_startup
+
 Runs
 ----
 

@@ -1,0 +1,135 @@
+Blocks at the crossings
+=======================
+
+Before the corners count as closed, each block's shortest bench is run once
+at the crossings of the ranges, outside CI, with ``make crossings``. The
+corners are defined in signoff/crossings/taibs_crossings.toml:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 12 12 34
+
+   * - Crossing
+     - Process
+     - VDD
+     - Temperature
+     - Passives
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - resistors high, capacitors low
+   * - fast_hot_low
+     - ff
+     - 1.62 V
+     - 85 C
+     - resistors low, capacitors high
+   * - slow_passives_fast
+     - ss
+     - 1.62 V
+     - -40 C
+     - resistors low, capacitors high
+   * - fast_passives_slow
+     - ff
+     - 1.98 V
+     - 85 C
+     - resistors high, capacitors low
+
+The figures below are from one run of ``make crossings`` on 2026-12-24, on the
+schematics of the commit that added this page. These runs use the block
+schematics, the core included (without its extraction), and the nominal
+models, with no mismatch. The divider's bench has no supply, so it is not
+run here; the comparator bench runs the divider with the comparator at every
+crossing. Every block works at every crossing and no row is missed, so no
+case was added as a row. Blocks with no passives (clkin, nonoverlap, cvsl,
+switch, ctrl) give the same figures at slow_cold and slow_passives_fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - slow_passives_fast
+     - fast_passives_slow
+   * - hysteresis, mV
+     - 601
+     - 379
+     - 601
+     - 435
+   * - duty cycle, %
+     - 50.1
+     - 49.9
+     - 50.1
+     - 49.9
+   * - smallest gap of the edge order, ns (at least 1)
+     - 1.49
+     - 1.33
+     - 1.49
+     - 0.94
+   * - dead time, shortest, ns (at least 3)
+     - 6.07
+     - 5.07
+     - 6.07
+     - 3.45
+   * - dead time, longest, ns (at most 8)
+     - 7.60
+     - 6.38
+     - 7.60
+     - 4.38
+   * - shifter turn-off on a 5.05 V rail, ns
+     - 1.39
+     - 0.91
+     - 1.39
+     - 0.54
+   * - shifter turn-off on a VDD rail, ns
+     - 2.57
+     - 1.55
+     - 2.57
+     - 1.04
+   * - one switch unit, VDD of drive, ohm
+     - 1844
+     - 1690
+     - 1844
+     - 1267
+   * - comparator offset, nominal, mV
+     - -0.05
+     - -0.15
+     - 0.12
+     - 0.27
+   * - kick at the tap, mV
+     - 2.14
+     - 2.01
+     - 2.19
+     - 2.56
+   * - decision after the clock edge, ns
+     - 5.75
+     - 4.38
+     - 5.74
+     - 3.46
+   * - clock gate and ready checks failed (of 8)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - mux switch Ron, largest, ohm (at most 500)
+     - 243
+     - 302
+     - 243
+     - 305
+   * - mux switch Ron spread, % (at most 50)
+     - 15.9
+     - 10.3
+     - 15.9
+     - 10.4
+   * - core start-up to 3.6 V, us (at most 25)
+     - 8.92
+     - 6.14
+     - 7.82
+     - 4.71
+   * - largest blocking source-gate voltage, V (at most 0.5)
+     - 0.446
+     - 0.333
+     - 0.460
+     - 0.390
