@@ -53,9 +53,11 @@ xsonand sown e0 e20 vdd vss taibs_nonoverlap_nand
 xsoinv sown sow vdd vss taibs_nonoverlap_inv
 
 * output buffers, two inverters each so that every load sits off the line
+* b1's first one is a slow stage: it keeps b1 rising at least 1 ns after Sg
+* turns on at ff_hot.
 xb1sg sgw sgn vdd vss taibs_nonoverlap_inv
 xb2sg sgn sg vdd vss taibs_nonoverlap_inv
-xb1b1 b1w b1n vdd vss taibs_nonoverlap_inv
+xb1b1 b1w b1n vdd vss taibs_nonoverlap_slow
 xb2b1 b1n b1 vdd vss taibs_nonoverlap_inv
 xb1s12 s12w s12n vdd vss taibs_nonoverlap_inv
 xb2s12 s12n s12 vdd vss taibs_nonoverlap_inv

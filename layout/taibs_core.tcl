@@ -971,7 +971,7 @@ set logic(cursor) $inside
 
 # b1 path under the b1 stage
 nor b1nor e4 e6 o.b1w
-inverter b1b1 inv_p inv_n o.b1w o.b1n
+inverter b1b1 slow_p slow_n o.b1w o.b1n
 inverter b2b1 inv_p inv_n o.b1n b1hi
 inverter b1d1 inv_p inv_n b1hi b1n1
 inverter b1d2 b1_p2 b1_n2 b1n1 b1n2
