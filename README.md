@@ -4,9 +4,10 @@ TAIBS is a regulated 4.0 V gate-boost supply for the ADC input multiplexer of
 a microcontroller, on SKY130. It makes the boosted rail (vboost) from the 1.62
 to 1.98 V core supply with a two-stage Fibonacci charge pump on 5 pF MIM
 capacitors, clocked at 10 MHz. The pump's transfer switches are modified
-charge-transfer switches: thick-oxide PMOS devices whose wells follow their
-higher terminal, each driven by its own cascode CVSL level shifter powered from
-that well, so every switch has full gate drive from the first clock edge. A
+charge-transfer switches: thick-oxide PMOS devices whose wells are held on
+their higher terminal by transistors, each driven by its own cascode CVSL
+level shifter powered from the terminal that it must block, so every switch
+has full gate drive from the first clock edge. A
 StrongARM comparator compares a res_high_po divider of the rail with the 0.9 V
 reference at every falling clock edge, and a clock gate skips the periods that
 are not needed. The rail's load is the mux's transmission gate, whose
@@ -26,35 +27,7 @@ thick-oxide NMOS gate is driven from vboost.
                                                                                     +--> taibs_muxsw -> 2 pF
 ```
 
-## Results
-
-Every figure below is from transistor-level schematics (the pump core is not
-drawn yet, so nothing is extracted), and from the run named beside it:
-`signoff run signoff/taibs.toml` of 2026-12-24, which is what CI runs
-(SIGNOFF OPEN, 12 minutes of wall time on 8 cores). Rows with mismatch took five
-fixed-seed samples at each corner. The worst corner is given.
-
-| Row | Limit | Worst | At | View |
-|---|---|---|---|---|
-| Output low, ripple included, 0 to 3 uA, with mismatch | at least 3.84 V | 3.947 V | ss_cold, sample 5 | schematic |
-| Output high, ripple included, 0 to 3 uA, with mismatch | at most 4.16 V | 4.021 V | ff_hot, sample 1 | schematic |
-| Mean output, typical corner | 3.84 to 4.16 V | 3.972 V | tt | schematic |
-| Mean output, every corner | 3.84 to 4.16 V | 3.961 V | ss_cold | schematic |
-| Start-up from zero to 3.6 V, 100 pF and 3 uA | at most 25 us | 12.29 us | ss_cold | schematic |
-| Ripple in regulation, peak to peak | at most 100 mV | 46.0 mV | ff_hot | schematic |
-| Largest device voltage, start-up included | at most 5.5 V | 4.18 V | ff_hot | schematic |
-| Mux switch on-resistance, gate rail at 3.84 V | at most 500 ohm | 305 ohm | ff_hot | schematic |
-| Mux switch on-resistance spread | at most 50 % | 15.9 % | ss_cold | schematic |
-| Supply current in regulation at 3 uA | at most 160 uA | 28.2 uA | tt | schematic |
-| Model start-up against transistors | at most 15 % | not built | | model |
-| THD at 1 MS/s (stretch) | below -70 dB | not built | | model |
-| Output from a 1.5 V supply (stretch) | at least 3.8 V | 3.845 V | tt | schematic |
-
-The specification states the output, start-up, ripple and stress rows on the
-extracted core. Until the core is drawn they are met on the schematic only, and
-signoff/pending keeps the layout open. The logic and flow rows wait for the RTL
-of taibs_ctrl and its flow script.
-
+@@RESULTS@@
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine
@@ -68,9 +41,13 @@ with tcllib, and the sky130A kit under `$PDK_ROOT`.
 | `make test` | the Tcl tests, then `signoff run` on every configuration in signoff/ (the CI test command) |
 | `make bench BENCH=ron CORNER=ss_cold` | one bench at one corner |
 | `make review-runs` | the runs that the design review asks for outside CI |
+| `make layout` | draws the pump core into build/layout with Magic (make test does this first) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
 | `make divider` | types out the divider netlist from its script |
 
 CI runs `bash .ci/run`, which installs what is missing and runs `make test`.
+Magic draws the core; `$PYTHON_EXE doc/layout_png.py` redraws the layout
+picture in doc/ from its GDS.
 
 ## Ports of taibs_top
 
@@ -90,7 +67,8 @@ CI runs `bash .ci/run`, which installs what is missing and runs `make test`.
 |---|---|
 | cells/ | one block a file, hand-written SPICE; taibs_divider.spice is typed out by scripts/divider_netlist.tcl |
 | benches/ | ngspice decks, one for each row and one for each block; the stress bench is Tcl |
-| scripts/ | Tcl: the stress bench's netlist reading and measurement, the divider's generator |
-| tests/ | tcltest suites (`tclsh tests/all.tcl`) and their cases |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the list of open items |
-| doc/ | design note, design review, the block benches' figures, and a note for each design failure met |
+| layout/ | taibs_core.tcl, the Magic script that draws the pump core from the kit's device generators |
+| scripts/ | Tcl: the stress bench's netlist reading and measurements, the divider's generator |
+| tests/ | tcltest suites (`tclsh tests/all.tcl`), their cases, and the planted faults (tests/faults/) |
+| signoff/ | the sign-off configurations (taibs.toml, taibs_core.toml), the copies of the locked limits, the crossings configuration and the list of open items |
+| doc/ | design note, design review, the crossings record, the block benches' figures, the layout picture and its script, and a note for each design failure met |
