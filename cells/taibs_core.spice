@@ -14,15 +14,20 @@ xinvwo woon wooff vdd vss taibs_core_inv
 
 * S1, VDD to t1 in phase 1, well ws1 on the higher of the two
 * Three units: only VDD of gate drive at ss_cold, and C1 must settle in 45 ns.
-* t1 stays within VDD of VDD, so a low-threshold pair can select the well. It
-* also holds the well on VDD at power-up, when sharing with C2 leaves t1
-* below VDD in phase 2.
+* t1 stays within about VDD of VDD, so a low-threshold pair can select the
+* well. It also holds the well on VDD at power-up, when sharing with C2
+* leaves t1 below VDD in phase 2.
 xs1a vdd t1 gs1 ws1 taibs_switch
 xs1b vdd t1 gs1 ws1 taibs_switch
 xs1c vdd t1 gs1 ws1 taibs_switch
 xws1 vdd t1 ws1 taibs_wellmax
 * The S1 and Sf shifters run from t1, the higher terminal whenever they block.
 xls1 s1on s1off gs1n gs1 t1 vdd vss taibs_cvsl
+* native follower from VDD under the off gate
+* Early in start-up the shifter rails are below the thick-oxide thresholds and
+* a shifter cannot lift its gate. The native device holds the gate within
+* about 0.5 V of VDD while the switch is off, and is cut off once the shifter
+* takes the gate higher.
 xfl1 vdd s1off gs1 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Sf, the Fibonacci series switch, t1 to b2 in phase 1, well on t1
@@ -31,6 +36,7 @@ xsfa t1 b2 gsf t1 taibs_switch
 xsfb t1 b2 gsf t1 taibs_switch
 xsfc t1 b2 gsf t1 taibs_switch
 xlsf sfon sfoff gsfn gsf t1 vdd vss taibs_cvsl
+* native follower, as for S1
 xflf vdd sfoff gsf vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * S12, t1 to t2 in phase 2, well ws12 on the higher of the two
@@ -43,10 +49,7 @@ xs12 t1 t2 gs12 ws12 taibs_switch
 xws12 t1 t2 ws12 w12t1 w12t2 taibs_wellsel
 xlw12 w12on w12off w12t2 w12t1 ws12 vdd vss taibs_cvsl
 xls12 s12on s12off gs12n gs12 ws12 vdd vss taibs_cvsl
-* native follower from VDD under the off gate
-* Early in start-up ws12 is below the thick-oxide thresholds and the shifter
-* cannot lift the gate. The native device holds it within about 0.5 V of VDD
-* while S12 is off, and is cut off once the shifter takes the gate higher.
+* native follower, as for S1
 xfl12 vdd s12off gs12 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * So, t2 to the rail in phase 1, well wso on the higher of the two
@@ -61,7 +64,7 @@ xwso t2 vboost wso wot2 t2 taibs_wellsel
 xwsox t2 vboost wso vboost t2 taibs_wellsel
 xlwo woon wooff wovb wot2 wso vdd vss taibs_cvsl
 xlso soon sooff gson gso vboost vdd vss taibs_cvsl
-* native follower under the off gate, as for S12
+* native follower, as for S1
 xflo vdd sooff gso vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Sg, b2 to ground in phase 2

@@ -2,7 +2,9 @@ Block benches
 =============
 
 Each block has a small bench of its own in benches/, which shows it working
-before it joins the whole circuit. The figures below are from one run of all of
+before it joins the whole circuit. The table below records the first cut, before
+the switch scheme was rebuilt; doc/crossings.rst has the present blocks'
+figures at the crossings of the ranges, and the README the rows' figures. The figures below are from one run of all of
 them at tt on 2026-12-24, on the schematics of commit b15759d::
 
    signoff sim signoff/taibs.toml clkin nonoverlap cvsl switch divider comparator ctrl muxsw core ron --corner tt --samples 0

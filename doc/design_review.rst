@@ -5,8 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in
 it. They worked cases by hand from the kit's model parameters and ran no
 simulations. A second reading of the plan and the specification added the last
 row. The table keeps each finding with the case that showed it, the fix, and
-the test or run that now covers it. Figures come from the schematic (the pump
-core is not drawn yet) and name the run that made them.
+the test or run that now covers it. The figures of the runs below come from
+the first cut's schematics and name the run that made them; the rows' present
+figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -68,8 +69,13 @@ core is not drawn yet) and name the run that made them.
    * - 8
      - The four planted faults were not in the CI budget.
      - minor
-     - Four faults costed with their reruns.
-     - not built yet (pending rows of the four faults)
+     - Four faults costed with their reruns. The no-dead-time fault is aimed
+       at the nonoverlap bench's dead-time row rather than the supply current,
+       since that bench is short.
+     - the no-dead-time fault (taibs.toml, nonoverlap bench) and the cut
+       core wire (taibs_core.toml, lvs) are built and caught in CI; the mux
+       PMOS width and clock-gate enable faults wait for the model and the RTL
+       (signoff/pending)
    * - 9
      - The output, ripple, stress and start-up rows are specified on the
        extracted core, but the benches can meet them on the schematic core
@@ -80,7 +86,9 @@ core is not drawn yet) and name the run that made them.
        configuration with its layout key, so that the regulation, startup,
        stress and model benches simulate the extraction made in the same
        run and fail when it is missing.
-     - not built yet (pending row extracted_core)
+     - taibs_core is a listed cell with its layout key, and the run folders'
+       cells.spice of the regulation, startup and stress benches hold its
+       extraction (CI run of 2026-12-24 named in the README)
 
 Review of the first cut
 -----------------------

@@ -27,7 +27,52 @@ thick-oxide NMOS gate is driven from vboost.
                                                                                     +--> taibs_muxsw -> 2 pF
 ```
 
-@@RESULTS@@
+## Results
+
+The pump core is drawn (layout/taibs_core.tcl) and extracted in every run,
+and every whole-circuit bench (regulation, startup, stress) simulates that
+extraction with the other blocks on their schematics. signoff reports such a
+mixed netlist as "schematic"; the View column below says which part is
+extracted. Every figure is from one run of the CI command, `bash .ci/run` on
+a clean clone of commit 7ee844d on 2026-12-24 (SIGNOFF OPEN on
+signoff/taibs.toml in 919 s and SIGNOFF PASS on signoff/taibs_core.toml in
+95 s, 1065 s in all on 8 cores). Rows with mismatch took five fixed-seed
+samples at each corner. The worst corner is given.
+
+| Row | Limit | Worst | At | View |
+|---|---|---|---|---|
+| Output low, ripple included, 0 to 3 uA, with mismatch | at least 3.84 V | 3.942 V | ss_cold, sample 4 | extracted core |
+| Output high, ripple included, 0 to 3 uA, with mismatch | at most 4.16 V | 4.020 V | ff_hot, sample 2 | extracted core |
+| Mean output, typical corner | 3.84 to 4.16 V | 3.978 V | tt | extracted core |
+| Mean output, every corner | 3.84 to 4.16 V | 3.962 to 3.987 V | ss_cold, ff_hot | extracted core |
+| Start-up from zero to 3.6 V, 100 pF and 3 uA | at most 25 us | 10.40 us | ss_cold | extracted core |
+| Ripple in regulation, peak to peak | at most 100 mV | 49.3 mV | ff_hot | extracted core |
+| Largest device voltage, start-up included | at most 5.5 V | 4.67 V | ff_hot | extracted core |
+| Mux switch on-resistance, gate rail at 3.84 V | at most 500 ohm | 305 ohm | ff_hot | schematic |
+| Mux switch on-resistance spread | at most 50 % | 15.9 % | ss_cold | schematic |
+| Supply current in regulation at 3 uA | at most 160 uA | 28.5 uA | tt | extracted core |
+| Core alone, start-up to 3.6 V (taibs_core.toml) | at most 25 us | 9.85 us | ss_cold | extracted |
+| Model start-up against transistors | at most 15 % | not built | | model |
+| THD at 1 MS/s (stretch) | below -70 dB | not built | | model |
+| Output from a 1.5 V supply (stretch) | at least 3.8 V | 3.842 V | tt | extracted core |
+
+Rows of the project's own, from the same run:
+
+| Row | Limit | Worst | At | View |
+|---|---|---|---|---|
+| Junction forward bias lasting 5 ns or longer, VDD in range | at most 0.6 V | 1.038 V, unmet | ss_cold | extracted core |
+| Switch source-gate voltage while it must block | at most 0.5 V | 0.430 V | tt | extracted core |
+| t2 above the rail when So starts to conduct, regulation | at least 0 V | 0.259 V | ss_cold | extracted core |
+| Rail's peak after start-up | at most 4.16 V | 4.077 V | ff_hot | extracted core |
+| Smallest gap of the edge order, at the taps | at least 1 ns | 1.13 ns | ff_hot | schematic |
+| Dead time, shortest and longest | 3 to 8 ns | 3.45 and 7.58 ns | ff_hot, ss_cold | schematic |
+| Comparator kick at the divider tap | at most 2.5 mV | 2.19 mV | tt | schematic |
+
+The junction row is missed early in start-up, on So's gate shifter, and
+stays open in signoff/pending with the three attempts behind it. The logic
+and flow rows wait for the RTL of taibs_ctrl and its flow script, and the
+model rows for the model.
+
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine
@@ -38,7 +83,7 @@ with tcllib, and the sky130A kit under `$PDK_ROOT`.
 | Command | What it does |
 |---|---|
 | `make typical` | the whole circuit at tt: regulation, start-up and stress, with their figures |
-| `make test` | the Tcl tests, then `signoff run` on every configuration in signoff/ (the CI test command) |
+| `make test` | the Tcl tests, the core's layout, then `signoff run` on every configuration in signoff/ (the CI test command) |
 | `make bench BENCH=ron CORNER=ss_cold` | one bench at one corner |
 | `make review-runs` | the runs that the design review asks for outside CI |
 | `make layout` | draws the pump core into build/layout with Magic (make test does this first) |
