@@ -962,6 +962,16 @@ proc delay {first last} {
     }
 }
 
+# A window decoded as the AND of two delay points, with its two buffer
+# inverters and the inverter that gives the shifter its complementary input
+proc window {name a b} {
+    nand ${name}nand $a $b o.${name}wn
+    inverter ${name}inv inv_p inv_n o.${name}wn o.${name}w
+    inverter b1$name inv_p inv_n o.${name}w o.${name}n
+    inverter b2$name inv_p inv_n o.${name}n ${name}on
+    inverter inv$name inv_p inv_n ${name}on ${name}off
+}
+
 set logic(cursor) $inside
 
 # Nets inside the edge-order block carry an o. prefix here.
@@ -990,11 +1000,7 @@ inverter in2 inv_p inv_n o.e0n e0
 delay 1 7
 
 # S12 well window
-nand w12nand e1 e7 o.w12wn
-inverter w12inv inv_p inv_n o.w12wn o.w12w
-inverter b1w12 inv_p inv_n o.w12w o.w12n
-inverter b2w12 inv_p inv_n o.w12n w12on
-inverter invw12 inv_p inv_n w12on w12off
+window w12 e1 e7
 
 delay 8 8
 
@@ -1011,29 +1017,17 @@ inverter invsf inv_p inv_n sfon sfoff
 delay 9 9
 
 # S12 window
-nand s12nand e1 e9 o.s12wn
-inverter s12inv inv_p inv_n o.s12wn o.s12w
-inverter b1s12 inv_p inv_n o.s12w o.s12n
-inverter b2s12 inv_p inv_n o.s12n s12on
-inverter invs12 inv_p inv_n s12on s12off
+window s12 e1 e9
 
 delay 10 16
 
 # So well window
-nand wonand e0 e16 o.wown
-inverter woinv inv_p inv_n o.wown o.wow
-inverter b1wo inv_p inv_n o.wow o.won
-inverter b2wo inv_p inv_n o.won woon
-inverter invwo inv_p inv_n woon wooff
+window wo e0 e16
 
 delay 17 20
 
 # So window
-nand sonand e0 e20 o.sown
-inverter soinv inv_p inv_n o.sown o.sow
-inverter b1so inv_p inv_n o.sow o.son
-inverter b2so inv_p inv_n o.son soon
-inverter invso inv_p inv_n soon sooff
+window so e0 e20
 set logic(end) [expr {$logic(cursor) - $logic(gap)}]
 
 set lanes {o.b1w o.b1n b1hi b1n1 b1n2 o.sgw o.sgn sgon sgn o.e0n e2 e3 e5 e10 e11 e12
