@@ -21,7 +21,7 @@ iload vboost 0 3u
 + v(xcore.ws1)=0 v(xcore.ws12)=0 v(xcore.wso)=0
 
 * blocking windows, observers only
-.include blocking_windows.sp
+.include fragments/blocking_windows.sp
 
 .csparam tclock={tclock}
 .save v(vboost) v(xcore.t1) v(xcore.t2) v(xcore.b2) v(vdd) i(vsupply)

@@ -1,6 +1,6 @@
 * TAIBS regulation: whole circuit in skip mode, load 0 then 3 uA then 0
-.include taibs_cells.sp
-.include taibs_fixture.sp
+.include fragments/cells.sp
+.include fragments/fixture.sp
 vsupply vdd 0 {vdd}
 
 * load step: none, then 3 uA from 5 to 10 us

@@ -1,6 +1,6 @@
 * TAIBS start-up from zero into 100 pF and 3 uA
-.include taibs_cells.sp
-.include taibs_fixture.sp
+.include fragments/cells.sp
+.include fragments/fixture.sp
 vsupply vdd 0 {vdd}
 
 * the stated load, beside the fixture's 100 pF and mux switch

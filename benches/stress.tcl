@@ -36,7 +36,7 @@ proc main {arguments} {
         error "usage: tclsh benches/stress.tcl ?circuit.sp?"
     }
     set circuit [file normalize [expr {[llength $arguments] ? [lindex $arguments 0] \
-        : [file join $root benches stress_circuit.sp]}]]
+        : [file join $root benches fragments stress_circuit.sp]}]]
     foreach path [list $header $netlist_file $circuit] {
         if {![file isfile $path]} {
             error "$path is missing"

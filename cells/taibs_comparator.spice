@@ -76,18 +76,18 @@ xmrstn rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xmrsto outb rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * estimated wire loads
-cwire_strobe1 strobe1 vss 1f
-cwire_strobe strobe vss 2f
-cwire_clkb clkb vss 3f
-cwire_clkd clkd vss 1f
+cw_strobe1 strobe1 vss 1f
+cw_strobe strobe vss 2f
+cw_clkb clkb vss 3f
+cw_clkd clkd vss 1f
 * includes the MIM bottom plates
-cwire_clkn clkn vss 3f
-cwire_diffp diffp vss 2f
-cwire_diffn diffn vss 2f
-cwire_latchp latchp vss 3f
-cwire_latchn latchn vss 3f
-cwire_set set vss 1f
-cwire_reset reset vss 1f
-cwire_out out vss 2f
-cwire_outb outb vss 1f
+cw_clkn clkn vss 3f
+cw_diffp diffp vss 2f
+cw_diffn diffn vss 2f
+cw_latchp latchp vss 3f
+cw_latchn latchn vss 3f
+cw_set set vss 1f
+cw_reset reset vss 1f
+cw_out out vss 2f
+cw_outb outb vss 1f
 .ends taibs_comparator

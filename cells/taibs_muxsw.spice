@@ -27,10 +27,10 @@ xm11 ain gaten aout vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2
 xm12 ain sampleb aout vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * estimated wire loads
-cw1 sampleb vss 3f
-cw2 shift vss 1f
-cw3 shiftb vss 1f
-cw4 gaten vss 4f
-cw5 ain vss 5f
-cw6 aout vss 5f
+cw_sampleb sampleb vss 3f
+cw_shift shift vss 1f
+cw_shiftb shiftb vss 1f
+cw_gaten gaten vss 4f
+cw_ain ain vss 5f
+cw_aout aout vss 5f
 .ends taibs_muxsw

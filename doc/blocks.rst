@@ -1,7 +1,7 @@
 Block benches
 =============
 
-Each block has a small bench of its own in benches/, which shows it working
+Each block has a small bench of its own in benches/blocks/, which shows it working
 before it joins the whole circuit. The table below records the first cut, before
 the switch scheme was rebuilt; doc/crossings.rst has the present blocks'
 figures at the crossings of the ranges, and the README the rows' figures. The figures below are from one run of all of

@@ -31,7 +31,7 @@ for {set index 1} {$index <= $above} {incr index} {
 }
 lappend lines ""
 lappend lines "* estimated wiring: the tap's route to the comparator"
-lappend lines "cwire_tap tap vss 20f"
+lappend lines "cw_tap tap vss 20f"
 lappend lines ".ends taibs_divider"
 
 set out [open [file join [file dirname [info script]] .. cells taibs_divider.spice] w]

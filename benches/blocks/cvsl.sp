@@ -1,5 +1,5 @@
 * taibs_cvsl: delay and charge drawn from the local rail, high rail and start-up rail
-.include ../cells/taibs_cvsl.spice
+.include ../../cells/taibs_cvsl.spice
 .param vdd=1.8 fclk=1e7
 
 vsupply vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * taibs_switch and taibs_wellsel: on-resistance with VDD of gate drive, and the well held by a channel
-.include ../cells/taibs_switch.spice
-.include ../cells/taibs_wellsel.spice
+.include ../../cells/taibs_switch.spice
+.include ../../cells/taibs_wellsel.spice
 .param vdd=1.8
 
 vsupply vdd 0 {vdd}

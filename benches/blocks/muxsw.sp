@@ -1,5 +1,5 @@
 * taibs_muxsw sampling at 1 MS/s onto 2 pF, and on a rising vboost
-.include ../cells/taibs_muxsw.spice
+.include ../../cells/taibs_muxsw.spice
 .param vdd=1.8
 
 * supplies

@@ -1,5 +1,5 @@
 * taibs_divider: ratio, current and step response at the threshold
-.include ../cells/taibs_divider.spice
+.include ../../cells/taibs_divider.spice
 .param vdd=1.8 vref=0.9
 
 * rail at the threshold, then a 50 mV step as one packet would give

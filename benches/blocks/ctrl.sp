@@ -1,5 +1,5 @@
 * taibs_ctrl: clock gating and ready flag through a scripted sequence
-.include ../cells/taibs_ctrl.spice
+.include ../../cells/taibs_ctrl.spice
 .param vdd=1.8 fclk=1e7
 
 vsupply vdd 0 {vdd}

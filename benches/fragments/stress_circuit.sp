@@ -1,9 +1,9 @@
 * TAIBS stress circuit: start-up from zero at no load, then regulation
 * The leaf cells and the drawn core come from the sign-off netlist, so only the
 * parents are included here.
-.include ../cells/taibs_ctrl.spice
-.include ../cells/taibs_top.spice
-.include taibs_fixture.sp
+.include ../../cells/taibs_ctrl.spice
+.include ../../cells/taibs_top.spice
+.include fixture.sp
 
 * The supply ramps up in 100 ns and reset is released as it arrives, so that
 * the power-up itself is part of the run.

@@ -1,5 +1,5 @@
 * taibs_clkin: trip points, delay and current at 10 MHz
-.include ../cells/taibs_clkin.spice
+.include ../../cells/taibs_clkin.spice
 .param vdd=1.8 fclk=1e7
 
 vsupply vdd 0 {vdd}

@@ -111,7 +111,9 @@ picture in doc/ from its GDS.
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE; taibs_divider.spice is typed out by scripts/divider_netlist.tcl |
-| benches/ | ngspice decks, one for each row and one for each block; the stress bench is Tcl |
+| benches/ | the row benches: ngspice decks, and Tcl command benches (stress, model, thd, logic, flow) |
+| benches/blocks/ | one small deck for each block, showing it working on its own |
+| benches/fragments/ | circuit fragments that the row benches include (cells, fixture, blocking windows, stress circuit) |
 | layout/ | taibs_core.tcl, the Magic script that draws the pump core from the kit's device generators |
 | scripts/ | Tcl: the stress bench's netlist reading and measurements, the divider's generator |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), their cases, and the planted faults (tests/faults/) |
