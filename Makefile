@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= regulation
 
-.PHONY: typical test tcltest signoff bench divider review-runs layout crossings
+.PHONY: typical test tcltest signoff bench divider review-runs layout crossings plots
 
 # The whole circuit at the typical corner, with its figures.
 typical:
@@ -49,3 +49,11 @@ review-runs:
 CROSSINGS := slow_cold,fast_hot_low,slow_passives_fast,fast_passives_slow
 crossings:
 	$(SIGNOFF) sim signoff/crossings/taibs_crossings.toml clkin nonoverlap cvsl switch comparator ctrl ron core --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# The datasheet's curves: start-up and Ron at three corners, regulation at tt,
+# then the PNGs in doc/ (needs matplotlib in PYTHON).
+PYTHON ?= python3
+plots:
+	$(SIGNOFF) sim signoff/taibs.toml startup ron --corner tt,ss_cold,ff_hot --samples 0 --out build/plots/corners
+	$(SIGNOFF) sim signoff/taibs.toml regulation --corner tt --samples 0 --out build/plots/typical
+	$(PYTHON) doc/datasheet_plots.py

@@ -37,6 +37,9 @@ let idd_ua = -1e6 * isupply
 meas tran t2_peak max v(xtop.xcore.t2) from=1.5u to=14u
 print ripple_mv idd_ua
 
+* the rail for the datasheet's plot
+wrdata rail.txt v(vboost)
+
 * So's margin: t2 above the rail at each instant that So's gate falls 0.5 V
 * below the rail, where So could start to conduct from the rail's side. Each
 * crossing is interpolated between its two samples. With no crossing at all

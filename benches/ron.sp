@@ -30,5 +30,8 @@ while k < length(ron)
   let k = k + 1
 end
 print ron_max_ohm ron_spread_pct vin_at_max
+
+* Ron(Vin) for the datasheet's plot
+wrdata ron.txt ron
 .endc
 .end

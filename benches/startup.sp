@@ -30,5 +30,8 @@ meas tran reached when v(vboost)=3.6 rise=1
 let t_start_us = 1e6 * (reached - enabled)
 meas tran vout_peak max v(vboost) from=reached to=run_to
 print t_start_us vout_peak
+
+* the rail for the datasheet's plot
+wrdata rail.txt v(vboost) v(en)
 .endc
 .end

@@ -14,8 +14,8 @@ xmclkn clkb strobe vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xmclkp clkb strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * kickback neutralization
-* The input pair pulls about 17 fC from each input when the tail turns on and its
-* drains fall, which is 4 mV at the divider tap. clkn follows clkb through two
+* The input pair pulls charge from each input when the tail turns on and its
+* drains fall, and the tap's 0.7 MOhm can't return it in time. clkn follows clkb through two
 * inverters, the first one slow, so that the 10 fF from clkn returns that charge
 * while it is being drawn and takes it back at precharge.
 xmdelayn clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -29,14 +29,14 @@ xcneutn inn clkn sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xmtail tail clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* 4 x 1.5 um, about 50 fF of gate: 2.1 mV sigma of pair offset. Standard Vt
-* rather than lvt, which matches worse (5.5 against 3.4 mV um) and still
-* decides in under 3 ns at ss_cold with 0.9 V on the gates.
+* 4 x 1.5 um, about 50 fF of gate: area for the offset budget. Standard Vt
+* rather than lvt, which matches worse, and still fast enough at ss_cold
+* with 0.9 V on the gates.
 xminp diffp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xminn diffn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled latch
-* NMOS 2 x 0.5 um: its mismatch reaches the input at a tenth, 0.6 mV sigma
+* NMOS 2 x 0.5 um: its mismatch reaches the input divided by the pair's gain
 xmlatnp latchp latchn diffp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlatnn latchn latchp diffn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * PMOS 2 um wide: regenerates before the latch nodes both sink below the buffer threshold
@@ -46,7 +46,7 @@ xmlatpn latchn latchp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 * precharge
 xmprelp latchp clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpreln latchn clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.5 um long: these still conduct while the tail turns on, and a short pair added 1.3 mV sigma of offset
+* 0.5 um long: these still conduct while the tail turns on, so their mismatch adds offset
 xmpredp diffp clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpredn diffn clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -17,12 +17,13 @@ xm7 casb sample vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 xm8 cas sampleb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS gate driver, 0 to vboost
-* 1/0.5: sample edge to 90% gate level within 1.6 ns at ss_cold
+* 1/0.5: the NMOS gate settles early in the sample pulse at ss_cold
 xm9 gaten shiftb vboost vboost sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm10 gaten shiftb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * transmission gate
-* 8 um each: largest Ron 305 ohm (ff_hot) with the gate at 3.84 V, spread under 16% at every corner
+* 8 um each, sized on the largest Ron over the input range with the gate at
+* 3.84 V: mid-range at ss_cold, the top of the range at ff_hot
 xm11 ain gaten aout vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm12 ain sampleb aout vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
