@@ -57,3 +57,21 @@ plots:
 	$(SIGNOFF) sim signoff/taibs.toml startup ron --corner tt,ss_cold,ff_hot --samples 0 --out build/plots/corners
 	$(SIGNOFF) sim signoff/taibs.toml regulation --corner tt --samples 0 --out build/plots/typical
 	$(PYTHON) doc/datasheet_plots.py
+
+# taibs_ctrl's netlist is typed out from the flow's synthesis of its RTL.
+.PHONY: ctrl-netlist
+ctrl-netlist:
+	tclsh flow/ctrl_netlist.tcl
+
+# The pump core's output over clock frequency and load at tt, outside CI,
+# with its series resistance against the formula at each frequency; the
+# figures are recorded in doc/frequency_load.rst with the run. The picture
+# needs a Python with matplotlib: make sweep PYTHON=/path/to/python
+.PHONY: sweep
+SWEEP_OUT ?= build/sweep
+SWEEP_FREQUENCIES := 2e6,5e6,1e7,1.5e7,2e7
+SWEEP_LOADS := 0,3e-6,6e-6,1e-5
+sweep:
+	$(SIGNOFF) sim signoff/sweep/taibs_sweep.toml core_load --corner tt --at fclk=$(SWEEP_FREQUENCIES) --at iout=$(SWEEP_LOADS) -j 2 --out $(SWEEP_OUT)
+	tclsh meas/sweep.tcl $(SWEEP_OUT) $(SWEEP_OUT)/tables
+	$(PYTHON) doc/frequency_load.py $(SWEEP_OUT)/tables doc/frequency_load.png

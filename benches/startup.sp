@@ -11,7 +11,7 @@ iload vboost 0 3u
 + v(xtop.xcore.ws1)=0 v(xtop.xcore.ws12)=0 v(xtop.xcore.wso)=0
 
 .csparam enable_level={vdd/2}
-.save v(vboost) v(en)
+.save v(vboost) v(en) v(ready)
 .tran 1n 26u
 
 .control
@@ -29,7 +29,16 @@ meas tran enabled when v(en)=enable_level rise=1
 meas tran reached when v(vboost)=3.6 rise=1
 let t_start_us = 1e6 * (reached - enabled)
 meas tran vout_peak max v(vboost) from=reached to=run_to
-print t_start_us vout_peak
+
+* the lowest rail while ready is high, from its first rise to the end
+meas tran ready_at when v(ready)=enable_level rise=1
+meas tran rail_at_ready find v(vboost) at=ready_at
+meas tran rail_after_ready min v(vboost) from=ready_at to=run_to
+let ready_rail_v = rail_at_ready
+if rail_after_ready < ready_rail_v
+  let ready_rail_v = rail_after_ready
+end
+print t_start_us vout_peak ready_rail_v
 
 * the rail for the datasheet's plot
 wrdata rail.txt v(vboost) v(en)

@@ -23,7 +23,7 @@ xm10 gaten shiftb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29
 
 * transmission gate
 * 8 um each, sized on the largest Ron over the input range with the gate at
-* 3.84 V: mid-range at ss_cold, the top of the range at ff_hot
+* 3.84 V, which lies below mid-range where the PMOS has not yet taken over
 xm11 ain gaten aout vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm12 ain sampleb aout vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 

@@ -144,7 +144,19 @@ Model
 model/ holds a timed real-number SystemVerilog model of taibs_top for chip
 simulation. Its parameters are fitted at each corner by the model bench from
 block simulations of that corner, and its start-up is compared with the
-transistors' in the same run.
+transistors' in the same run. The pump is an open-circuit voltage and an
+output resistance, both tables against the rail, fitted by holding the
+extracted core's rail at 0.5 to 4.0 V. The skip threshold is the reference
+over the divider's ratio, with the comparator's offset, and every falling
+clock edge gives one decision after the comparator's delay and at most one
+packet. The mux switch is a Ron(Vin) table, fitted with its gate at the
+threshold, sampling onto its 2 pF hold capacitor. Every figure the model
+makes is a model figure: the thd row, for example, covers only the tracking
+error that Ron(Vin) leaves on the hold capacitor, not charge injection or the
+hold capacitor's own nonlinearity.
+
+.. model: begin (scripts/results_tables.tcl)
+.. model: end
 
 Curves
 ------

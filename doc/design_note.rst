@@ -162,9 +162,13 @@ packet has landed when the tap is sampled. While rst_n is low its output
 latch is held at "below", so that no decision made before reset is released
 can set ready.
 
-The decision goes through the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1), whose latch
-is open while the clock is low, so one decision allows at most one packet in
-the next high phase. The divider is 44 equal res_high_po units, ten below the
+The decision goes through a latch that is open while the clock is low and an
+AND gate with the clock, so one decision allows at most one packet in the
+next high phase. The controller is written in SystemVerilog (rtl/taibs_ctrl.sv)
+and taken through the kit's OpenROAD flow, and the whole circuit simulates
+its synthesised netlist of kit cells. The latch is the kit's reset latch,
+instantiated directly in the RTL, because Yosys folds a latch's reset into its
+enable, where the release of rst_n races the latch closing. The divider is 44 equal res_high_po units, ten below the
 tap, with a matched 1.0 pF / 3.4 pF MIM divider beside it so that the
 comparator's kick at the 0.7 MOhm tap stays small.
 

@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in
-it. They worked cases by hand from the kit's model parameters and ran no
-simulations. A second reading of the plan and the specification added the last
+it. The cases were worked from the kit's model parameters, with no
+simulation. A second reading of the plan and the specification added the last
 row. The table keeps each finding with the case that showed it, the fix, and
 the test or run that now covers it. The figures of the runs below come from
 the first cut's schematics and name the run that made them; the rows' present

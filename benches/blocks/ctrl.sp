@@ -5,29 +5,35 @@
 vsupply vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
 rclock clock_source clk 1k
-vrstn rstn_source 0 pwl(0 0 100n 0 102n {vdd})
+vrstn rstn_source 0 pwl(0 0 100n 0 102n {vdd} 1900n {vdd} 1902n 0)
 rrstn rstn_source rst_n 1k
-ven en_source 0 pwl(0 0 200n 0 202n {vdd} 1300n {vdd} 1302n 0)
+ven en_source 0 pwl(0 0 200n 0 202n {vdd} 1300n {vdd} 1302n 0 1500n 0 1502n {vdd})
 ren en_source en 1k
 
 * below changes just after falling edges, as the comparator's latch does
-vbelow below_source 0 pwl(0 {vdd} 605n {vdd} 607n 0 905n 0 907n {vdd} 1205n {vdd} 1207n 0 1405n 0 1407n {vdd})
+vbelow below_source 0 pwl(0 {vdd} 605n {vdd} 607n 0 905n 0 907n {vdd} 1205n {vdd} 1207n 0 1405n 0 1407n {vdd} 1705n {vdd} 1707n 0 1905n 0 1907n {vdd})
 rbelow below_source below 1k
 
 xdut clk rst_n en below gclk ready vdd 0 taibs_ctrl
 * the non-overlap generator's input
 cgclk gclk 0 5f
 
-.tran 0.1n 1.7u
+.tran 0.1n 2.1u
 
-* gclk must stay low while en is low, pulse while below is high, and skip otherwise
+* gclk must stay low while en or rst_n is low, pulse while below is high, and
+* skip otherwise. ready is cleared by en, then by rst_n.
 .meas tran idle_max max v(gclk) from=0 to=240n
 .meas tran pump_first max v(gclk) from=250n to=300n
 .meas tran skip_max max v(gclk) from=640n to=940n
 .meas tran pump_again max v(gclk) from=950n to=1000n
-.meas tran disabled_max max v(gclk) from=1250n to=1700n
+.meas tran disabled_max max v(gclk) from=1250n to=1500n
+.meas tran pump_third max v(gclk) from=1540n to=1600n
+.meas tran reset_max max v(gclk) from=1900n to=2100n
 .meas tran ready_early max v(ready) from=0 to=640n
 .meas tran ready_set min v(ready) from=700n to=1290n
-.meas tran ready_cleared max v(ready) from=1350n to=1700n
-.meas tran failures param='(idle_max>vdd/2)+(pump_first<vdd/2)+(skip_max>vdd/2)+(pump_again<vdd/2)+(disabled_max>vdd/2)+(ready_early>vdd/2)+(ready_set<vdd/2)+(ready_cleared>vdd/2)'
+.meas tran ready_cleared max v(ready) from=1350n to=1500n
+.meas tran ready_again min v(ready) from=1800n to=1890n
+.meas tran ready_reset max v(ready) from=1950n to=2100n
+.meas tran failures param='(idle_max>vdd/2)+(pump_first<vdd/2)+(skip_max>vdd/2)+(pump_again<vdd/2)+(disabled_max>vdd/2)+(pump_third<vdd/2)+(reset_max>vdd/2)+(ready_early>vdd/2)+(ready_set<vdd/2)+(ready_cleared>vdd/2)
++ +(ready_again<vdd/2)+(ready_reset>vdd/2)'
 .end

@@ -1,0 +1,172 @@
+`timescale 1ns / 1ps
+
+// Real-number model of TAIBS. The pump is a Thevenin source whose open-circuit
+// voltage and output resistance follow the rail, both interpolated from tables
+// fitted per corner, and the rail is stepped exactly at every clock edge. The
+// comparator decides at each falling clk edge after its delay, and the RTL clock
+// gate lets the next period pump or skip, one packet a decision.
+module taibs_top #(
+    parameter real CLOAD = 100e-12,
+    parameter real ILOAD = 0.0
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    input  real  vref,
+    input  real  vdd,
+    output real  vboost,
+    output logic ready
+);
+
+    localparam int ROWS = 64;
+
+    // Design estimates, used when no +params file is given: 3 VDD less 0.15 V
+    // of switch losses, R = 1/(f C1) + 1/(f C2) with 5 pF at 10 MHz, the 10 : 44
+    // divider of 90 kOhm units, a 5 ns strobe, and on the rail the divider's
+    // 1.0 and 3.4 pF in series with So's drain, about 1 pF.
+    real fit_supply = 1.8;
+    real cout = 1e-12;
+    real ratio = 10.0 / 44.0;
+    real offset = 0.0;
+    real delay = 5e-9;
+    real rdivider = 3.96e6;
+    real pump_level[ROWS];
+    real pump_voc[ROWS];
+    real pump_resistance[ROWS];
+    int pump_rows = 2;
+
+    initial begin
+        pump_level[0] = 0.0;
+        pump_voc[0] = 5.25;
+        pump_resistance[0] = 40e3;
+        pump_level[1] = 4.0;
+        pump_voc[1] = 5.25;
+        pump_resistance[1] = 40e3;
+        read_parameters();
+    end
+
+    // parameter file
+    task automatic read_parameters;
+        string path, line, key;
+        int file;
+        real level, voc, resistance;
+        if (!$value$plusargs("params=%s", path))
+            return;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "taibs_top: cannot open %s", path);
+        pump_rows = 0;
+        while ($fgets(line, file)) begin
+            if ($sscanf(line, "%s", key) != 1 || key.substr(0, 0) == "#")
+                continue;
+            if (key == "supply")
+                void'($sscanf(line, "%s %f", key, fit_supply));
+            else if (key == "cout")
+                void'($sscanf(line, "%s %f", key, cout));
+            else if (key == "ratio")
+                void'($sscanf(line, "%s %f", key, ratio));
+            else if (key == "offset")
+                void'($sscanf(line, "%s %f", key, offset));
+            else if (key == "delay")
+                void'($sscanf(line, "%s %f", key, delay));
+            else if (key == "rdivider")
+                void'($sscanf(line, "%s %f", key, rdivider));
+            else if (key == "pump") begin
+                if ($sscanf(line, "%s %f %f %f", key, level, voc, resistance) != 4 || pump_rows == ROWS)
+                    $fatal(1, "taibs_top: bad pump row in %s: %s", path, line);
+                pump_level[pump_rows] = level;
+                pump_voc[pump_rows] = voc;
+                pump_resistance[pump_rows] = resistance;
+                pump_rows++;
+            end else if (key != "ron")
+                $fatal(1, "taibs_top: unknown parameter %s in %s", key, path);
+        end
+        $fclose(file);
+        if (pump_rows < 2)
+            $fatal(1, "taibs_top: %s has fewer than two pump rows", path);
+    endtask
+
+    // pump tables against the rail
+    // Rows are in rising rail order, and the ends hold flat beyond the table.
+    function automatic real pump_lookup(input bit resistance, input real v);
+        int i;
+        real weight;
+        if (v <= pump_level[0])
+            return resistance ? pump_resistance[0] : pump_voc[0];
+        for (i = 1; i < pump_rows; i++)
+            if (v < pump_level[i]) begin
+                weight = (v - pump_level[i - 1]) / (pump_level[i] - pump_level[i - 1]);
+                return resistance
+                    ? pump_resistance[i - 1] + weight * (pump_resistance[i] - pump_resistance[i - 1])
+                    : pump_voc[i - 1] + weight * (pump_voc[i] - pump_voc[i - 1]);
+            end
+        return resistance ? pump_resistance[pump_rows - 1] : pump_voc[pump_rows - 1];
+    endfunction
+
+    // rail
+    logic gclk;
+    logic below = 1'b1;
+    real rail = 0.0;
+    real last_time = 0.0;
+    bit delivering = 1'b0;
+
+    initial vboost = 0.0;
+
+    // The open-circuit voltage is scaled with the supply from the one it was
+    // fitted at, and the switches block once the rail is above it.
+    task automatic advance;
+        real now, step, voc, resistance, conductance, source, target;
+        now = $realtime * 1e-9;
+        step = now - last_time;
+        if (step > 0.0) begin
+            conductance = 1.0 / rdivider;
+            source = -ILOAD;
+            if (delivering) begin
+                voc = pump_lookup(1'b0, rail) * vdd / fit_supply;
+                resistance = pump_lookup(1'b1, rail);
+                // One period's charge lands in phase 1, half a period, so the
+                // pump is R/2 while gclk is high and open while it is low.
+                if (voc > rail) begin
+                    conductance += 2.0 / resistance;
+                    source += 2.0 * voc / resistance;
+                end
+            end
+            target = source / conductance;
+            rail = target + (rail - target) * $exp(-step * conductance / (CLOAD + cout));
+            if (rail < 0.0)
+                rail = 0.0;
+            vboost = rail;
+        end
+        last_time = now;
+        delivering = (gclk === 1'b1);
+    endtask
+
+    always @(gclk)
+        advance();
+
+    always @(posedge clk)
+        advance();
+
+    // comparator
+    // The threshold carries the offset, taken at the tap as tap minus vref at
+    // the trip point, so that it moves the rail by offset / ratio.
+    always @(negedge clk) begin
+        advance();
+        below <= #(delay * 1e9) (rst_n !== 1'b1) || (rail < (vref + offset) / ratio);
+    end
+
+    // The comparator's latch is held at below during reset.
+    always @(negedge rst_n)
+        below <= 1'b1;
+
+    // clock gate and ready flag
+    taibs_ctrl control (
+        .clk  (clk),
+        .rst_n(rst_n),
+        .en   (en),
+        .below(below),
+        .gclk (gclk),
+        .ready(ready)
+    );
+
+endmodule

@@ -30,55 +30,32 @@ thick-oxide NMOS gate is driven from vboost.
 ## Results
 
 The pump core is drawn (layout/taibs_core.tcl) and extracted in every run,
-and every whole-circuit bench (regulation, startup, stress) simulates that
-extraction with the other blocks on their schematics. signoff reports such a
-mixed netlist as "schematic"; the View column below says which part is
-extracted. Every figure is from one run of the CI command, `bash .ci/run` on
-a clean clone of commit 7ee844d on 2026-12-24 (SIGNOFF OPEN on
-signoff/taibs.toml in 919 s and SIGNOFF PASS on signoff/taibs_core.toml in
-95 s, 1065 s in all on 8 cores). Rows with mismatch took five fixed-seed
-samples at each corner. The worst corner is given.
+and every whole-circuit bench (regulation, startup, stress, model) simulates
+that extraction with the other blocks on their schematics. signoff reports
+such a mixed netlist as "schematic"; the View column below says which part is
+extracted. Rows with mismatch take five fixed-seed samples at each corner,
+and the worst corner is given. The tables are written by
+scripts/results_tables.tcl from the sign-off run's figures, which are kept in
+doc/results/; doc/datasheet.rst gives the minimum, typical and maximum of
+each row.
 
-| Row | Limit | Worst | At | View |
-|---|---|---|---|---|
-| Output low, ripple included, 0 to 3 uA, with mismatch | at least 3.84 V | 3.942 V | ss_cold, sample 4 | extracted core |
-| Output high, ripple included, 0 to 3 uA, with mismatch | at most 4.16 V | 4.020 V | ff_hot, sample 2 | extracted core |
-| Mean output, typical corner | 3.84 to 4.16 V | 3.978 V | tt | extracted core |
-| Mean output, every corner | 3.84 to 4.16 V | 3.962 to 3.987 V | ss_cold, ff_hot | extracted core |
-| Start-up from zero to 3.6 V, 100 pF and 3 uA | at most 25 us | 10.40 us | ss_cold | extracted core |
-| Ripple in regulation, peak to peak | at most 100 mV | 49.3 mV | ff_hot | extracted core |
-| Largest device voltage, start-up included | at most 5.5 V | 4.67 V | ff_hot | extracted core |
-| Mux switch on-resistance, gate rail at 3.84 V | at most 500 ohm | 305 ohm | ff_hot | schematic |
-| Mux switch on-resistance spread | at most 50 % | 15.9 % | ss_cold | schematic |
-| Supply current in regulation at 3 uA | at most 160 uA | 28.5 uA | tt | extracted core |
-| Core alone, start-up to 3.6 V (taibs_core.toml) | at most 25 us | 9.85 us | ss_cold | extracted |
-| Model start-up against transistors | at most 15 % | not built | | model |
-| THD at 1 MS/s (stretch) | below -70 dB | not built | | model |
-| Output from a 1.5 V supply (stretch) | at least 3.8 V | 3.842 V | tt | extracted core |
-
-Rows of the project's own, from the same run:
-
-| Row | Limit | Worst | At | View |
-|---|---|---|---|---|
-| Junction forward bias lasting 5 ns or longer, VDD in range | at most 0.6 V | 1.038 V, unmet | ss_cold | extracted core |
-| Switch source-gate voltage while it must block | at most 0.5 V | 0.430 V | tt | extracted core |
-| t2 above the rail when So starts to conduct, regulation | at least 0 V | 0.259 V | ss_cold | extracted core |
-| Rail's peak after start-up | at most 4.16 V | 4.077 V | ff_hot | extracted core |
-| Smallest gap of the edge order, at the taps | at least 1 ns | 1.13 ns | ff_hot | schematic |
-| Dead time, shortest and longest | 3 to 8 ns | 3.45 and 7.58 ns | ff_hot, ss_cold | schematic |
-| Comparator kick at the divider tap | at most 2.5 mV | 2.19 mV | tt | schematic |
+<!-- results: begin (scripts/results_tables.tcl) -->
+<!-- results: end -->
 
 The junction row is missed early in start-up, on So's gate shifter, and
-stays open in signoff/pending with the three attempts behind it. The logic
-and flow rows wait for the RTL of taibs_ctrl and its flow script, and the
-model rows for the model.
+stays open in signoff/pending with the three attempts behind it, together
+with three cases found in the review of the switch scheme that no row judges
+yet.
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`). It is the project's sign-off: only a run whose last line is
 `SIGNOFF PASS` is signed off. Besides it, the project uses ngspice 45, tclsh 8.6
-with tcllib, and the sky130A kit under `$PDK_ROOT`.
+with tcllib, Magic, Icarus Verilog (iverilog -g2012), Yosys with read_slang,
+OpenROAD and its flow scripts under `$FLOW_HOME` (/opt/orfs/flow by default),
+and the sky130A kit under `$PDK_ROOT`. The datasheet's plots need a Python
+with matplotlib (`make plots PYTHON=...`).
 
 | Command | What it does |
 |---|---|
@@ -89,6 +66,9 @@ with tcllib, and the sky130A kit under `$PDK_ROOT`.
 | `make layout` | draws the pump core into build/layout with Magic (make test does this first) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
 | `make divider` | types out the divider netlist from its script |
+| `make ctrl-netlist` | types out taibs_ctrl's netlist from the flow's synthesis of its RTL |
+| `make plots` | the datasheet's curves at three corners, drawn into doc/ |
+| `make sweep` | the core's output over clock frequency and load at tt, outside CI (doc/frequency_load.rst) |
 
 CI runs `bash .ci/run`, which installs what is missing and runs `make test`.
 Magic draws the core; `$PYTHON_EXE doc/layout_png.py` redraws the layout
@@ -110,12 +90,16 @@ picture in doc/ from its GDS.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file, hand-written SPICE; taibs_divider.spice is typed out by scripts/divider_netlist.tcl |
+| cells/ | one block a file, hand-written SPICE; taibs_divider.spice is typed out by scripts/divider_netlist.tcl and taibs_ctrl.spice by flow/ctrl_netlist.tcl |
 | benches/ | the row benches: ngspice decks, and Tcl command benches (stress, model, thd, logic, flow) |
 | benches/blocks/ | one small deck for each block, showing it working on its own |
 | benches/fragments/ | circuit fragments that the row benches include (cells, fixture, blocking windows, stress circuit) |
+| model/ | the real-number SystemVerilog model of taibs_top and the mux switch, with the benches that the model and thd benches run |
+| rtl/ | taibs_ctrl in SystemVerilog, and its logic bench and reset test (rtl/tb/) |
+| flow/ | the OpenROAD flow's configuration and constraints for taibs_ctrl, its timing script, and the script that types out cells/taibs_ctrl.spice |
+| meas/ | Tcl measurements: the pump's series resistance from two load points, THD, and the frequency-load sweep's tables |
 | layout/ | taibs_core.tcl, the Magic script that draws the pump core from the kit's device generators |
-| scripts/ | Tcl: the stress bench's netlist reading and measurements, the divider's generator |
+| scripts/ | Tcl: the stress bench's netlist reading and measurements, the divider's generator, the results tables' writer |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), their cases, and the planted faults (tests/faults/) |
 | signoff/ | the sign-off configurations (taibs.toml, taibs_core.toml), the copies of the locked limits, the crossings configuration and the list of open items |
-| doc/ | design note, design review, the crossings record, the block benches' figures, the layout picture and its script, and a note for each design failure met |
+| doc/ | datasheet, design note, design review, the crossings and frequency-load records, the block benches' figures, the plots and the scripts that draw them, the results of the sign-off run (doc/results/), and a note for each design failure met |
