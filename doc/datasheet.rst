@@ -120,11 +120,15 @@ Overload
 --------
 
 The pump is a source with an output resistance of a few tens of kOhm, so a
-load above 3 uA pulls the rail below regulation rather than tripping
-anything. Every period then pumps, ready stays high, and the rail settles
-where the pump's output resistance meets the load. The frequency-load plane
-below gives the rail against load and clock frequency. A short to ground is
-not characterised.
+load above what it can carry pulls the rail below regulation rather than
+tripping anything. Every period then pumps, ready stays high, and the rail
+settles where the pump's output resistance meets the load. The rail stays in
+regulation while the load, with the divider's 1 uA, is below
+(Voc - 3.96 V) / Rout, with the open-circuit voltage and output resistance of
+the model table below at each corner. At tt and 10 MHz the core alone still
+held 4.58 V at 10 uA (doc/frequency_load.rst, with its run), which gives a
+load capability well above the 3 uA of the specification there. The other
+corners were not swept. A short to ground is not characterised.
 
 Electrical characteristics
 --------------------------
@@ -132,10 +136,227 @@ Electrical characteristics
 Minimum and maximum are taken over the three corners (tt; ss at 1.62 V and
 -40 C with high resistors and low capacitors; ff at 1.98 V and 85 C with low
 resistors and high capacitors) and, for the output rows, five fixed-seed
-mismatch samples at each. Typical is tt without mismatch. The table is
+mismatch samples at each. Typical is tt without mismatch, and is left blank
+for the rows that are taken on the mismatch samples alone. The table is
 written by scripts/results_tables.tcl from the sign-off run named below.
 
 .. results: begin (scripts/results_tables.tcl)
+Figures from the CI command, bash .ci/run, on a clean clone of commit 54eadc2 on 2026-12-24 (SIGNOFF OPEN on signoff/taibs.toml in 1389 s and SIGNOFF PASS on signoff/taibs_core.toml in 96 s, 1561 s in all on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - View
+   * - Output low limit, ripple included, 0 to 3 uA with 100 pF, with mismatch
+     - at least 3.84 V
+     - 3.936
+     - 
+     - 3.973
+     - V
+     - extracted core
+   * - Output high limit, ripple included, 0 to 3 uA with 100 pF, with mismatch
+     - at most 4.16 V
+     - 3.958
+     - 
+     - 4.021
+     - V
+     - extracted core
+   * - Start-up from zero to 3.6 V into 100 pF and 3 uA
+     - at most 25 us
+     - 3.784
+     - 5.478
+     - 10.40
+     - us
+     - extracted core
+   * - Ripple in regulation, peak to peak
+     - at most 100 mV
+     - 17.28
+     - 31.62
+     - 44.54
+     - mV
+     - extracted core
+   * - Largest gate-source, gate-drain or drain-source voltage of any device
+     - at most 5.5 V
+     - 4.194
+     - 4.472
+     - 4.665
+     - V
+     - extracted core
+   * - Switch on-resistance, highest over 0 to VDD
+     - at most 500 ohm
+     - 243.2
+     - 278.6
+     - 305.3
+     - ohm
+     - schematic
+   * - Switch on-resistance spread, maximum minus minimum over 0 to VDD, as a share of the maximum
+     - at most 50 %
+     - 10.39
+     - 12.21
+     - 15.92
+     - %
+     - schematic
+   * - Supply current in regulation at 3 uA load
+     - at most 160 uA
+     - 28.73
+     - 28.73
+     - 28.73
+     - uA
+     - extracted core
+   * - Model start-up time against the transistors, magnitude of the error
+     - at most 15 %
+     - 0.7050
+     - 3.310
+     - 3.310
+     - %
+     - model against extracted core
+   * - THD of a full-scale sine sampled at 1 MS/s, model (stretch)
+     - at most -70 dB
+     - -99.03
+     - -99.03
+     - -99.03
+     - dB
+     - model
+   * - Output from a 1.5 V supply (stretch)
+     - at least 3.8 V
+     - 3.842
+     - 
+     - 3.842
+     - V
+     - extracted core
+   * - Mean regulated output at the typical corner
+     - 3.84 to 4.16 V
+     - 3.978
+     - 3.978
+     - 3.978
+     - V
+     - extracted core
+   * - Mean regulated output at every corner
+     - 3.84 to 4.16 V
+     - 3.962
+     - 3.978
+     - 3.986
+     - V
+     - extracted core
+   * - Failures of the self-checking logic bench around the model
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - count
+     - RTL
+   * - Outputs unknown after reset in Icarus
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - count
+     - RTL
+   * - Worst setup or hold slack at the slow corner, 5% derate
+     - at least 0 ns
+     - 0.8223
+     - 0.8223
+     - 0.8223
+     - ns
+     - routed
+   * - Worst setup or hold slack at the fast corner, 5% derate
+     - at least 0 ns
+     - 0.1840
+     - 0.1840
+     - 0.1840
+     - ns
+     - routed
+   * - Routing violations after detailed routing
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - count
+     - routed
+   * - Smallest gap in the edge order of either phase, taps of the non-overlap generator
+     - at least 1 ns
+     - 1.134
+     - 1.345
+     - 1.744
+     - ns
+     - schematic
+   * - Dead time between the phases, shortest
+     - at least 3 ns
+     - 3.453
+     - 4.247
+     - 6.085
+     - ns
+     - schematic
+   * - Dead time between the phases, longest
+     - at most 8 ns
+     - 4.381
+     - 5.374
+     - 7.579
+     - ns
+     - schematic
+   * - Comparator kick at the divider tap
+     - at most 2.5 mV
+     - 2.191
+     - 2.191
+     - 2.191
+     - mV
+     - schematic
+   * - Largest forward bias of any source or drain junction lasting 5 ns or longer, once VDD is in range, power-up and start-up included
+     - at most 0.6 V
+     - 0.9226
+     - 0.9875
+     - 1.038
+     - V
+     - extracted core
+   * - Largest source-gate voltage of S1, Sf, S12 or So while it must block, start-up and pumping included
+     - at most 0.5 V
+     - 0.4119
+     - 0.4304
+     - 0.4304
+     - V
+     - extracted
+   * - t2 above the rail when So's gate first reaches 0.5 V below the rail, smallest over all packets
+     - at least 0 V
+     - 0.2595
+     - 0.4896
+     - 0.5647
+     - V
+     - extracted core
+   * - Rail's peak after start-up, where the first skip comes one decision late
+     - at most 4.16 V
+     - 3.978
+     - 4.036
+     - 4.077
+     - V
+     - extracted core
+   * - Largest on-resistance of the model's fitted Ron(Vin) table, model
+     - at most 500 ohm
+     - 298.3
+     - 
+     - 298.3
+     - ohm
+     - model
+   * - Lowest rail while ready is high, start-up into regulation
+     - at least 3.84 V
+     - 3.962
+     - 3.994
+     - 4.006
+     - V
+     - extracted core
+   * - Pump core alone, start-up from zero to 3.6 V into 100 pF and 3 uA
+     - at most 25 us
+     - 3.724
+     - 5.330
+     - 9.850
+     - us
+     - extracted
+
 .. results: end
 
 Model
@@ -156,10 +377,66 @@ error that Ron(Vin) leaves on the hold capacitor, not charge injection or the
 hold capacitor's own nonlinearity.
 
 .. model: begin (scripts/results_tables.tcl)
+Parameters fitted in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Skip threshold at the rail
+     - 3.962
+     - 3.960
+     - 3.964
+     - V
+   * - Comparator delay
+     - 4.181
+     - 5.751
+     - 3.453
+     - ns
+   * - Comparator offset at the tap, systematic
+     - 0.4450
+     - 0.03772
+     - 0.8179
+     - mV
+   * - Output capacitance of TAIBS on the rail
+     - 0.9307
+     - 0.8196
+     - 1.050
+     - pF
+   * - Divider resistance
+     - 4.245
+     - 4.543
+     - 3.869
+     - MOhm
+   * - Open-circuit voltage at a 4.0 V rail
+     - 4.866
+     - 4.256
+     - 5.413
+     - V
+   * - Output resistance at a 4.0 V rail
+     - 35.06
+     - 38.02
+     - 31.74
+     - kOhm
+   * - Largest Ron of the switch table
+     - 271.6
+     - 236.4
+     - 298.3
+     - ohm
+
 .. model: end
 
 Curves
 ------
+
+The curves below were made by ``make plots`` on 2026-12-24 from the benches
+and cells of commit 54eadc2 (doc/datasheet_plots.py draws them), except the
+frequency-load plane, whose run is given in doc/frequency_load.rst, and the
+layout, drawn by doc/layout_png.py from the GDS that make layout writes.
 
 .. figure:: startup.png
 
@@ -172,6 +449,11 @@ Curves
 .. figure:: ron.png
 
    Mux switch on-resistance against input voltage, gate rail at 3.84 V.
+
+.. figure:: frequency_load.png
+
+   The core's output against clock frequency and load at tt, schematic core
+   alone.
 
 .. figure:: taibs_core_layout.png
 

@@ -182,7 +182,7 @@ proc met {row value} {
 }
 
 proc where_text {where} {
-    if {[regexp {^(.*)_sample_(\d+)$} $where -> corner sample]} {
+    if {[regexp {^(\S+)(?:_| )sample(?:_| )(\d+)$} $where -> corner sample]} {
         return "$corner, sample $sample"
     }
     return $where
@@ -346,8 +346,11 @@ proc write_tables {} {
                     set line "| $about | [limit_text $row] | $text | [where_text $where] | $view |"
                     set sorted [lsort -real -index 1 $figures]
                     set typ [typical $figures]
+                    if {$typ ne ""} {
+                        set typ [number $typ]
+                    }
                     lappend sheet_rows [list $about [limit_text $row] [number [lindex $sorted 0 1]] \
-                        [expr {$typ eq "" ? "" : [number $typ]}] [number [lindex $sorted end 1]] $unit $view]
+                        $typ [number [lindex $sorted end 1]] $unit $view]
                 }
                 if {$path eq $own} {
                     lappend own_rows $line

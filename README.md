@@ -40,6 +40,45 @@ doc/results/; doc/datasheet.rst gives the minimum, typical and maximum of
 each row.
 
 <!-- results: begin (scripts/results_tables.tcl) -->
+Figures from the CI command, bash .ci/run, on a clean clone of commit 54eadc2 on 2026-12-24 (SIGNOFF OPEN on signoff/taibs.toml in 1389 s and SIGNOFF PASS on signoff/taibs_core.toml in 96 s, 1561 s in all on 8 cores).
+
+| Row | Limit | Worst | At | View |
+|---|---|---|---|---|
+| Output low limit, ripple included, 0 to 3 uA with 100 pF, with mismatch | at least 3.84 V | 3.936 V | ss_cold, sample 1 | extracted core |
+| Output high limit, ripple included, 0 to 3 uA with 100 pF, with mismatch | at most 4.16 V | 4.021 V | ff_hot, sample 5 | extracted core |
+| Start-up from zero to 3.6 V into 100 pF and 3 uA | at most 25 us | 10.40 us | ss_cold | extracted core |
+| Ripple in regulation, peak to peak | at most 100 mV | 44.54 mV | ff_hot | extracted core |
+| Largest gate-source, gate-drain or drain-source voltage of any device | at most 5.5 V | 4.665 V | ff_hot | extracted core |
+| Switch on-resistance, highest over 0 to VDD | at most 500 ohm | 305.3 ohm | ff_hot | schematic |
+| Switch on-resistance spread, maximum minus minimum over 0 to VDD, as a share of the maximum | at most 50 % | 15.92 % | ss_cold | schematic |
+| Supply current in regulation at 3 uA load | at most 160 uA | 28.73 uA | tt | extracted core |
+| Model start-up time against the transistors, magnitude of the error | at most 15 % | 3.310 % | tt | model against extracted core |
+| THD of a full-scale sine sampled at 1 MS/s, model (stretch) | at most -70 dB | -99.03 dB | tt | model |
+| Output from a 1.5 V supply (stretch) | at least 3.8 V | 3.842 V | tt vdd=1.5 | extracted core |
+| Mean regulated output at the typical corner | 3.84 to 4.16 V | 3.978 V | tt | extracted core |
+| Mean regulated output at every corner | 3.84 to 4.16 V | 3.962 V | ss_cold | extracted core |
+| Failures of the self-checking logic bench around the model | at most 0 | 0 | tt | RTL |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | tt | RTL |
+| Worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.8223 ns | tt | routed |
+| Worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.1840 ns | tt | routed |
+| Routing violations after detailed routing | at most 0 | 0 | tt | routed |
+| Pump core alone, start-up from zero to 3.6 V into 100 pF and 3 uA | at most 25 us | 9.850 us | ss_cold | extracted |
+
+Rows of the project's own, from the same run:
+
+| Row | Limit | Worst | At | View |
+|---|---|---|---|---|
+| Smallest gap in the edge order of either phase, taps of the non-overlap generator | at least 1 ns | 1.134 ns | ff_hot | schematic |
+| Dead time between the phases, shortest | at least 3 ns | 3.453 ns | ff_hot | schematic |
+| Dead time between the phases, longest | at most 8 ns | 7.579 ns | ss_cold | schematic |
+| Comparator kick at the divider tap | at most 2.5 mV | 2.191 mV | tt | schematic |
+| Largest forward bias of any source or drain junction lasting 5 ns or longer, once VDD is in range, power-up and start-up included | at most 0.6 V | 1.038 V, unmet | ss_cold | extracted core |
+| Largest source-gate voltage of S1, Sf, S12 or So while it must block, start-up and pumping included | at most 0.5 V | 0.4304 V | tt | extracted |
+| t2 above the rail when So's gate first reaches 0.5 V below the rail, smallest over all packets | at least 0 V | 0.2595 V | ss_cold | extracted core |
+| Rail's peak after start-up, where the first skip comes one decision late | at most 4.16 V | 4.077 V | ff_hot | extracted core |
+| Largest on-resistance of the model's fitted Ron(Vin) table, model | at most 500 ohm | 298.3 ohm | ff_hot | model |
+| Lowest rail while ready is high, start-up into regulation | at least 3.84 V | 3.962 V | ss_cold | extracted core |
+
 <!-- results: end -->
 
 The junction row is missed early in start-up, on So's gate shifter, and
