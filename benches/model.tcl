@@ -2,6 +2,7 @@
 # Model bench: fits the real-number model at one corner and times its start-up against the transistors'
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts deck.tcl]
 
 namespace eval model {
     # held rail levels of the core run, and its periods at each
@@ -354,13 +355,11 @@ proc model::ron_table {corner text} {
 # transistor start-up, the startup bench's circuit
 proc model::startup_lines {corner} {
     global root
-    set parameters [lsearch -all -inline -regexp [split [read_text [dict get $corner header]] \n] {^\s*\.param\s}]
     set lines [deck_start $corner "start-up from zero into 100 pF and 3 uA"]
     lappend lines ".include [file join $root cells taibs_ctrl.spice]" \
         ".include [file join $root cells taibs_top.spice]" \
         ".include [file join $root benches fragments fixture.sp]" "" \
-        "* corner parameters again, over the fixture's own defaults" {*}$parameters \
-        ".param [join [lmap n {0 1 2 3 4 5 6 7} {string cat model_spare$n =0}]]" "" \
+        {*}[deck::corner_parameters [dict get $corner header]] "" \
         "vsupply vdd 0 {vdd}" "iload vboost 0 3u" \
         ".ic v(vboost)=0 v(xtop.xcore.t1)=0 v(xtop.xcore.t2)=0 v(xtop.xcore.b2)=0" \
         "+ v(xtop.xcore.ws1)=0 v(xtop.xcore.ws12)=0 v(xtop.xcore.wso)=0" \

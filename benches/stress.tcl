@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts stress.tcl]
+source [file join $root scripts deck.tcl]
 
 proc setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -59,13 +60,9 @@ proc main {arguments} {
     }
 
     # Deck
-    set parameters [lsearch -all -inline -regexp [split [read_text $header] \n] {^\s*\.param\s}]
     set lines [list "* stress at $corner" \
         ".include $header" ".include $netlist_file" ".include $circuit" ""]
-    lappend lines "* corner parameters again, over the circuit's own defaults"
-    lappend lines {*}$parameters
-    # ngspice can lose one of the last definitions of a parameter that is defined twice.
-    lappend lines ".param [join [lmap n {0 1 2 3 4 5 6 7} {string cat stress_spare$n =0}]]" ""
+    lappend lines {*}[deck::corner_parameters $header] ""
     # Output only on the .tran step grid, which bounds the memory of a long run.
     lappend lines ".options interp"
     lappend lines {*}[stress::save_lines $plan $junctions] ""

@@ -138,7 +138,7 @@ picture in doc/ from its GDS.
 | flow/ | the OpenROAD flow's configuration and constraints for taibs_ctrl, its timing script, and the script that types out cells/taibs_ctrl.spice |
 | meas/ | Tcl measurements: the pump's series resistance from two load points, THD, and the frequency-load sweep's tables |
 | layout/ | taibs_core.tcl, the Magic script that draws the pump core from the kit's device generators |
-| scripts/ | Tcl: the stress bench's netlist reading and measurements, the divider's generator, the results tables' writer |
+| scripts/ | Tcl: the stress bench's netlist reading and measurements, the command benches' shared deck pieces, the divider's generator, the results tables' writer |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), their cases, and the planted faults (tests/faults/) |
 | signoff/ | the sign-off configurations (taibs.toml, taibs_core.toml), the copies of the locked limits, the crossings configuration and the list of open items |
 | doc/ | datasheet, design note, design review, the crossings and frequency-load records, the block benches' figures, the plots and the scripts that draw them, the results of the sign-off run (doc/results/), and a note for each design failure met |
