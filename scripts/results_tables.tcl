@@ -24,45 +24,43 @@ proc write_text {path text} {
 }
 
 # rows of the specification and of the project's own, from the TOML files
-proc spec_rows {paths} {
+proc spec_rows {path} {
     set rows {}
-    foreach path $paths {
-        set row {}
-        foreach line [split [read_text $path] \n] {
-            set line [string trim $line]
-            if {$line eq {[[spec]]}} {
-                if {[dict size $row]} {
-                    lappend rows $row
-                }
-                set row [dict create stretch false]
-                continue
+    set row {}
+    foreach line [split [read_text $path] \n] {
+        set line [string trim $line]
+        if {$line eq {[[spec]]}} {
+            if {[dict size $row]} {
+                lappend rows $row
             }
-            if {[string match {\[*} $line]} {
-                if {[dict size $row]} {
-                    lappend rows $row
-                }
-                set row {}
-                continue
-            }
-            if {![dict size $row]} {
-                continue
-            }
-            if {[regexp {^(name|figure|unit|about)\s*=\s*"(.*)"$} $line -> key value]} {
-                dict set row $key $value
-            } elseif {[regexp {^(min|max)\s*=\s*([-+0-9.eE]+)$} $line -> key value]} {
-                dict set row $key $value
-            } elseif {[regexp {^stretch\s*=\s*true$} $line]} {
-                dict set row stretch true
-            }
+            set row [dict create stretch false]
+            continue
         }
-        if {[dict size $row]} {
-            lappend rows $row
+        if {[string match {\[*} $line]} {
+            if {[dict size $row]} {
+                lappend rows $row
+            }
+            set row {}
+            continue
         }
+        if {![dict size $row]} {
+            continue
+        }
+        if {[regexp {^(name|figure|unit|about)\s*=\s*"(.*)"$} $line -> key value]} {
+            dict set row $key $value
+        } elseif {[regexp {^(min|max)\s*=\s*([-+0-9.eE]+)$} $line -> key value]} {
+            dict set row $key $value
+        } elseif {[regexp {^stretch\s*=\s*true$} $line]} {
+            dict set row stretch true
+        }
+    }
+    if {[dict size $row]} {
+        lappend rows $row
     }
     foreach row $rows {
         foreach key {name figure unit about} {
             if {![dict exists $row $key]} {
-                error "a row in $paths has no $key"
+                error "a row in $path has no $key"
             }
         }
     }
@@ -318,12 +316,11 @@ proc write_tables {} {
     set own_rows {}
     set sheet_rows {}
     foreach config $configs {
-        set files [glob -directory [file join $root signoff] $config.limits.toml]
         set own [file join $root signoff $config.toml]
         lassign [read_values [file join $root doc results $config.csv]] run values
         lappend runs $run
-        foreach path [concat $files [list $own]] {
-            foreach row [spec_rows [list $path]] {
+        foreach path [list [file join $root signoff $config.limits.toml] $own] {
+            foreach row [spec_rows $path] {
                 set name [dict get $row name]
                 set about [dict get $row about]
                 if {[dict get $row stretch]} {
