@@ -56,17 +56,17 @@ test formula-bad-capacitance {a capacitance that is not a positive number fails}
 # Hand-written load points
 
 test average-interpolated {the last ten periods of a ramp average to its midpoint} -body {
-    set plot [lindex [rseries::read_raw [case rseries_two_points.raw]] 0]
+    set plot [lindex [rseries::read_raw [case rseries_two_points_raw.txt]] 0]
     format %.6f [rseries::tail_average $plot v(vboost) 1e-7 10]
 } -result 4.900000
 
 test hand-points {0.4 V between 0 and 10 uA is 40 kOhm} -body {
-    set result [rseries::measure [rseries::read_raw [case rseries_two_points.raw]]]
+    set result [rseries::measure [rseries::read_raw [case rseries_two_points_raw.txt]]]
     format %.6g [dict get $result rseries_ohm]
 } -result 40000
 
 test hand-points-reversed {the same two points in the other order} -body {
-    set plots [lreverse [rseries::read_raw [case rseries_two_points.raw]]]
+    set plots [lreverse [rseries::read_raw [case rseries_two_points_raw.txt]]]
     format %.6g [dict get [rseries::measure $plots] rseries_ohm]
 } -result 40000
 
@@ -138,11 +138,11 @@ test missing-raw-command {the command exits non-zero on a missing raw file} -bod
 } -returnCodes error -match glob -result {*does not exist*}
 
 test wrong-header {a header without its number of points fails} -body {
-    rseries::read_raw [case rseries_wrong_header.raw]
+    rseries::read_raw [case rseries_wrong_header_raw.txt]
 } -returnCodes error -match glob -result {*no "no. points" line*}
 
 test truncated-ascii {ascii values cut short fail} -body {
-    rseries::read_raw [case rseries_truncated.raw]
+    rseries::read_raw [case rseries_truncated_raw.txt]
 } -returnCodes error -match glob -result {*cut short*}
 
 test truncated-binary {binary data cut short fail} -body {
@@ -161,20 +161,20 @@ test not-a-raw-file {a text that is no raw file fails} -body {
 } -returnCodes error -match glob -result {*unexpected header line*}
 
 test one-load-point {one plot is not two load points} -body {
-    rseries::measure [lrange [rseries::read_raw [case rseries_two_points.raw]] 0 0]
+    rseries::measure [lrange [rseries::read_raw [case rseries_two_points_raw.txt]] 0 0]
 } -returnCodes error -match glob -result {two load points are needed, 1 given}
 
 test same-load {two plots at the same current fail} -body {
-    set plot [lindex [rseries::read_raw [case rseries_two_points.raw]] 0]
+    set plot [lindex [rseries::read_raw [case rseries_two_points_raw.txt]] 0]
     rseries::measure [list $plot $plot]
 } -returnCodes error -match glob -result {*same current*}
 
 test too-short {a plot shorter than the averaging window fails} -body {
-    rseries::measure [rseries::read_raw [case rseries_two_points.raw]] -periods 30
+    rseries::measure [rseries::read_raw [case rseries_two_points_raw.txt]] -periods 30
 } -returnCodes error -match glob -result {*shorter than 30 periods*}
 
 test missing-vector {a vector the plot does not hold fails} -body {
-    rseries::measure [rseries::read_raw [case rseries_two_points.raw]] -voltage v(vout)
+    rseries::measure [rseries::read_raw [case rseries_two_points_raw.txt]] -voltage v(vout)
 } -returnCodes error -match glob -result {*has no vector v(vout)*}
 
 cleanupTests
