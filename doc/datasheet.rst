@@ -125,7 +125,7 @@ tripping anything. Every period then pumps, ready stays high, and the rail
 settles where the pump's output resistance meets the load. The rail stays in
 regulation while the load, with the divider's 1 uA, is below
 (Voc - 3.96 V) / Rout, with the open-circuit voltage and output resistance of
-the model table below at each corner. At tt and 10 MHz the core alone still
+the model table below at each corner. At tt and 10 MHz the schematic core alone still
 held 4.58 V at 10 uA (doc/frequency_load.rst, with its run), which gives a
 load capability well above the 3 uA of the specification there. The other
 corners were not swept. A short to ground is not characterised.
