@@ -11,7 +11,7 @@ iload vboost 0 3u
 + v(xtop.xcore.ws1)=0 v(xtop.xcore.ws12)=0 v(xtop.xcore.wso)=0
 
 .csparam enable_level={vdd/2}
-.save v(vboost) v(en) v(ready)
+.save v(vboost) v(en) v(ready) v(xtop.xcore.t2) v(xtop.xcore.gso)
 .tran 1n 26u
 
 .control
@@ -39,6 +39,25 @@ if rail_after_ready < ready_rail_v
   let ready_rail_v = rail_after_ready
 end
 print t_start_us vout_peak ready_rail_v
+
+* So's margin over start-up, taken as in the regulation bench: t2 above the
+* rail at each instant that So's gate falls 0.5 V below the rail, from en's
+* rise to the end of the run. With no crossing the figure is not printed, so
+* the run fails.
+let drive = v(vboost) - v(xtop.xcore.gso) - 0.5
+let over = v(xtop.xcore.t2) - v(vboost)
+let samples = length(drive)
+let before = drive[0,samples-2]
+let after = drive[1,samples-1]
+let crossing = (before lt 0) * (after ge 0) * (time[0,samples-2] gt enabled)
+let share = -before / (after - before + 1 - crossing)
+let over_at = over[0,samples-2] + share * (over[1,samples-1] - over[0,samples-2])
+let so_packets = mean(crossing) * length(crossing)
+let so_margin_startup_v = vecmin(over_at * crossing + 10 * (1 - crossing))
+print so_packets
+if so_packets > 0
+  print so_margin_startup_v
+end
 
 * the rail for the datasheet's plot
 wrdata rail.txt v(vboost) v(en)

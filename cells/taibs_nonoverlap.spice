@@ -6,7 +6,7 @@
 * one, so a tap that must turn on late and off early holds the order at both
 * edges. Even points follow ck, odd points are inverted.
 * Phase 1 (ck high): Sg off (e0), S12 off and its well to t2 (e1), b1 falls
-* (e4), S1 and Sf on (e8), the So well to t2 (e16), So on (e20).
+* (e4), S1 and Sf on (e8), the So well to t2 (e16), So on (e26).
 * Phase 2 (ck low): S1, Sf, So and the So well off (e0), Sg on (e4), b1 rises
 * (e6), the S12 well to t1 (e7), S12 on (e9).
 
@@ -35,6 +35,12 @@ xd17 e16 e17 vdd vss taibs_nonoverlap_slow
 xd18 e17 e18 vdd vss taibs_nonoverlap_slow
 xd19 e18 e19 vdd vss taibs_nonoverlap_slow
 xd20 e19 e20 vdd vss taibs_nonoverlap_slow
+xd21 e20 e21 vdd vss taibs_nonoverlap_slow
+xd22 e21 e22 vdd vss taibs_nonoverlap_slow
+xd23 e22 e23 vdd vss taibs_nonoverlap_slow
+xd24 e23 e24 vdd vss taibs_nonoverlap_slow
+xd25 e24 e25 vdd vss taibs_nonoverlap_slow
+xd26 e25 e26 vdd vss taibs_nonoverlap_slow
 
 * phase 2 windows, high while ck is low
 xsgnor sgw e0 e4 vdd vss taibs_nonoverlap_nor
@@ -49,7 +55,7 @@ xs1nand s1wn e0 e8 vdd vss taibs_nonoverlap_nand
 xs1inv s1wn s1w vdd vss taibs_nonoverlap_inv
 xwonand wown e0 e16 vdd vss taibs_nonoverlap_nand
 xwoinv wown wow vdd vss taibs_nonoverlap_inv
-xsonand sown e0 e20 vdd vss taibs_nonoverlap_nand
+xsonand sown e0 e26 vdd vss taibs_nonoverlap_nand
 xsoinv sown sow vdd vss taibs_nonoverlap_inv
 
 * output buffers, two inverters each so that every load sits off the line

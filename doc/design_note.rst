@@ -142,12 +142,13 @@ gives the order at both clock edges:
    * - e16
      - So's well to t2
      -
-   * - e20
+   * - e26
      - So on
      -
 
-So waits until e20 because t2 passes the rail only once S1 has begun to
-recharge t1, which is slow at ss_cold. The b1 driver's output stage is driven
+So waits until e26 because t2 passes the rail only once S1 has begun to
+recharge t1, which is slow at ss_cold and slowest early in start-up, while
+the rail is still low. The b1 driver's output stage is driven
 through a weak stage, so that b1 takes about 1 ns to swing and the shifters
 can keep the S1 and Sf gates with t1 as it rises.
 

@@ -128,10 +128,11 @@ is now covered.
      - So turned on while t2 was still 0.44 to 0.51 V below the rail at
        ss_cold.
      - risks output_low and startup_time
-     - So turns on at e20 of the delay line, its well's t2 side at e16.
-     - regulation bench, figure so_margin_v, row so_margin; rail_dip_mv
-       removed. In start-up some packets still turn on early
-       (signoff/pending, so_margin_startup).
+     - So turns on at e26 of the delay line (e20 until the early packets
+       of start-up were found, see R5), its well's t2 side at e16.
+     - regulation bench, figure so_margin_v, row so_margin; start-up
+       bench, figure so_margin_startup_v, row so_margin_startup;
+       rail_dip_mv removed.
    * - 12
      - The end of start-up was judged by no row.
      - risks output_high
@@ -203,8 +204,9 @@ without simulating slow supply ramps. It reported five faults.
      - During start-up at ss_cold So turns on before t2 passes the rail in a
        third of the packets, worst -0.52 V.
      - minor
-     - none yet; start-up is still well inside its limit
-     - signoff/pending, so_margin_startup
+     - So turns on at e26 instead of e20 (failure note So turning on early
+       in start-up).
+     - startup bench, figure so_margin_startup_v, row so_margin_startup
 
 Runs
 ----
