@@ -14,13 +14,14 @@ xinvwo woon wooff vdd vss taibs_core_inv
 
 * S1, VDD to t1 in phase 1, well ws1 on the higher of the two
 * Three units: only VDD of gate drive at ss_cold, and C1 must settle in 45 ns.
-* t1 stays within about VDD of VDD, so a low-threshold pair can select the
-* well. It also holds the well on VDD at power-up, when sharing with C2
-* leaves t1 below VDD in phase 2.
+* Early in start-up b1's fall takes t1 below 0, so the selector takes t1 on
+* thick oxide and VDD on a low-threshold device gated by gs1. That one also
+* holds the well on VDD at power-up, when sharing with C2 leaves t1 below VDD
+* in phase 2.
 xs1a vdd t1 gs1 ws1 taibs_switch
 xs1b vdd t1 gs1 ws1 taibs_switch
 xs1c vdd t1 gs1 ws1 taibs_switch
-xws1 vdd t1 ws1 taibs_wellmax
+xws1 vdd t1 ws1 gs1 taibs_wellmax
 * The S1 and Sf shifters run from t1, the higher terminal whenever they block.
 xls1 s1on s1off gs1n gs1 t1 vdd vss taibs_cvsl
 * native follower from VDD under the off gate

@@ -63,7 +63,8 @@ below the terminal it must block.
      - Shifter rail (gate off level)
    * - S1
      - VDD to t1, three units
-     - ws1, from a cross-coupled pair of low-threshold PMOS (taibs_wellmax)
+     - ws1, to t1 through a thick-oxide PMOS gated by VDD, and to VDD
+       through a low-threshold PMOS gated by S1's gate (taibs_wellmax)
      - t1
    * - Sf
      - t1 to b2, three units
@@ -80,11 +81,14 @@ below the terminal it must block.
        otherwise held by a thick cross-coupled pair
      - vboost
 
-S1's two terminals are never more than VDD apart, so thin oxide is enough for
-its well selector, and a low-threshold pair switches within about 0.4 V of
-the crossing, below the junctions' knee. That pair also covers power-up: the
-core idles in phase 2, C1 and C2 share the charge that b1 pushes in, and t1
-settles near 1.1 V, below VDD.
+S1's well selector is split by oxide. Early in start-up, while t1 shares
+below VDD with t2 in phase 2, b1's fall takes t1 below 0, so only thick oxide
+may touch t1. The t1 side is a thick PMOS gated by VDD, which conducts once
+t1 is a threshold above VDD in phase 2. The VDD side is a low-threshold PMOS
+gated by S1's own gate, fully on while S1 conducts. It also covers power-up:
+the core idles in phase 2, C1 and C2 share the charge that b1 pushes in, t1
+settles near 1.1 V, below VDD, and the native follower still leaves that
+device about 0.5 V of drive, so a channel holds the well on VDD.
 
 Sf has no body effect at all, since its well sits on its source. S1 and Sf
 have only VDD of gate drive at ss_cold, so they are three 10 um units each.

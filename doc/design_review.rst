@@ -208,6 +208,19 @@ without simulating slow supply ramps. It reported five faults.
        in start-up).
      - startup bench, figure so_margin_startup_v, row so_margin_startup
 
+One further case was noted with this review: in the first packet after
+power-up at ff_hot, t1 fell to -0.22 V, so S1's thin-oxide well pair had
+2.2 V across it. The core bench with t1 saved showed the same in every packet
+of the first 1.5 us of start-up, down to -0.52 V and 2.50 V. S1's selector is
+now split by oxide (failure note Thin oxide on t1 in S1's well selector). On
+the extracted core its thin device sees at most 1.997 V at ff_hot and
+1.641 V at ss_cold, VDD and the gate's undershoot on S1's edges, t1 is at
+most 0.70 V above ws1 for 0.17 ns and ws1 at most 0.29 V below VDD, and the
+core bench's switch_blocking figure is 0.467 V at ff_hot and 0.450 V at
+ss_cold. These figures come from the core bench with extra print lines for
+these nodes, run once at each of the two corners; no row of the project
+holds the thin device's voltages.
+
 Runs
 ----
 

@@ -35,9 +35,11 @@ array set size {
     switch      {w 5 l 0.5 nf 2}
     wellsel     {w 2 l 0.5}
 }
-# taibs_wellmax
+# taibs_wellmax: the thin VDD side as two 2 um fingers, so that it keeps the
+# height of the selector row
 array set size {
-    wellmax     {w 2 l 0.35}
+    wellmax_a   {w 2 l 0.35 nf 2}
+    wellmax_b   {w 6 l 0.5}
 }
 
 # ---- output ----
@@ -442,7 +444,7 @@ proc group_outline {y0} {
     foreach {key type name} {
         input nfet_01v8 cvsl_n  cascode nfet_g5v0d10v5 cvsl_c  load pfet_g5v0d10v5 cvsl_p
         selecta pfet_g5v0d10v5 wellsel  selectb pfet_g5v0d10v5 wellsel
-        maxa pfet_01v8_lvt wellmax  maxb pfet_01v8_lvt wellmax
+        maxa pfet_01v8_lvt wellmax_a  maxb pfet_g5v0d10v5 wellmax_b
         unit pfet_g5v0d10v5 switch  follow nfet_05v0_nvt follower
     } {
         set group(type,$key) $type
@@ -466,7 +468,6 @@ proc group_outline {y0} {
     set group(rail,g) 0.8
     set group(rail,w) 1.7
     set group(type,select) $group(type,selecta)
-    set group(type,max) $group(type,maxa)
     set group(x,vdd) -0.6
 
     set group(y,input) [expr {[height $group(geo,input)] / 2.0}]
@@ -598,6 +599,52 @@ proc shifter_rail {net slot xgap x0 y0} {
     }
 }
 
+# S1's well selector, split by oxide. The thin VDD side sits over the gate
+# shifter in its own n-well, its gate on the shifter's output line and VDD on
+# its middle strip, taken left to the group's vdd line on metal3. The thick t1
+# side hangs from the selector row in slot w, over the empty well shifter
+# slot, and its n-well reaches up into the units' one. Both rings touch the
+# lower well bar, so the outer strips of each only need metal1 up to it.
+proc wellmax_pair {name x0 y0 a b ga gb xgate xvdd} {
+    global group
+    set ybar [expr {$y0 + $group(y,selecttop)}]
+    set thin [place ${name}_maxa $group(type,maxa) [expr {$x0 + $group(x,sg1)}] \
+        [expr {$ybar - [height $group(geo,maxa)] / 2.0}] $group(size,maxa)]
+    set thick [place ${name}_maxb $group(type,maxb) [expr {$x0 + $group(x,sw2)}] \
+        [expr {$ybar - [height $group(geo,maxb)] / 2.0}] $group(size,maxb)]
+
+    # thin side: outer strips to the well bar, middle strip to vdd, gate to the switch's gate
+    foreach i {0 2} {
+        lassign [strip $thin $i] x sy1 sy2
+        rect metal1 [expr {$x - 0.15}] [expr {$sy2 - 0.3}] [expr {$x + 0.15}] $ybar
+    }
+    lassign [strip $thin 1] x sy1 sy2
+    set y [expr {$sy2 - 0.3}]
+    via12 $x $y
+    hwire metal3 $y $xvdd $x 0.3
+    via2 $xvdd $y
+    set xs [list $xgate]
+    foreach g [dict get $thin bottom] { lappend xs [lindex $g 0]; set yg [lindex $g 1] }
+    rect metal1 [tcl::mathfunc::min {*}$xs] [expr {$yg - 0.13}] [tcl::mathfunc::max {*}$xs] [expr {$yg + 0.13}]
+    via1 $xgate $yg h
+
+    # thick side: strip 0 to the well bar, strip 1 to its bus, gate to vdd's bus
+    lassign [strip $thick 0] x sy1 sy2
+    rect metal1 [expr {$x - 0.15}] [expr {$sy2 - 0.3}] [expr {$x + 0.15}] $ybar
+    lassign [strip $thick 1] x sy1 sy2
+    via1 $x [expr {$sy2 - 0.3}]
+    vwire metal2 $x [expr {$sy2 - 0.3}] $group(bus,$b) 0.2
+    via2 $x $group(bus,$b)
+    lassign [gate $thick bottom] xg yg
+    set x [stripx $thick 0]
+    rect metal1 $xg [expr {$yg - 0.13}] $x [expr {$yg + 0.13}]
+    via1 $x $yg h
+    vwire metal2 $x $yg $group(bus,$gb) 0.2
+    via2 $x $group(bus,$gb)
+    lassign [dict get $thick well] wx1 wy1 wx2 wy2
+    rect nwell $wx1 $wy1 $wx2 [expr {$y0 + $group(y,unit)}]
+}
+
 proc switch_group {name x0 y0 units a b well gate shifter selector follower} {
     global group
     set group(well) $well
@@ -642,7 +689,14 @@ proc switch_group {name x0 y0 units a b well gate shifter selector follower} {
     set yslab2 [expr {$y0 + $group(y,unitbottom) + 0.15}]
     foreach pair $selector {
         lassign $pair kind slot ga gb
-        set row [expr {$kind eq "wellmax" ? "max" : "select"}]
+        if {$kind eq "wellmax"} {
+            if {$ga ne [lindex $gate 3] || $a ne "vdd"} {
+                error "$name: the thin side's gate must be the switch's gate and its terminal vdd"
+            }
+            wellmax_pair $name $x0 $y0 $a $b $ga $gb $xgs $xvdd
+            continue
+        }
+        set row select
         set y [expr {$y0 + $group(y,selecttop) - [height $group(geo,${row}a)] / 2.0}]
         set s1 [place ${name}_${slot}sela $group(type,$row) [expr {$x0 + $group(x,s${slot}1)}] $y $group(size,${row}a)]
         set s2 [place ${name}_${slot}selb $group(type,$row) [expr {$x0 + $group(x,s${slot}2)}] $y $group(size,${row}b)]
@@ -669,13 +723,8 @@ proc switch_group {name x0 y0 units a b well gate shifter selector follower} {
             rect metal1 $xg [expr {$yg - 0.13}] $x [expr {$yg + 0.13}]
             via1 $x $yg h
         }
-        if {$kind eq "wellmax"} {
-            rect nwell [lindex [dict get $s1 well] 0] [lindex [dict get $s1 well] 1] \
-                [lindex [dict get $s2 well] 2] [lindex [dict get $s2 well] 3]
-        } else {
-            rect nwell [expr {$x0 - 0.475}] [expr {$y0 + $group(y,select) - [height $group(geo,selecta)] / 2.0 - 0.475}] \
-                [expr {$x0 + $group(width) + 0.475}] [expr {$y0 + $group(y,unit)}]
-        }
+        rect nwell [expr {$x0 - 0.475}] [expr {$y0 + $group(y,select) - [height $group(geo,selecta)] / 2.0 - 0.475}] \
+            [expr {$x0 + $group(width) + 0.475}] [expr {$y0 + $group(y,unit)}]
     }
 
     # switch units abutted from the left edge, gates on a bar to the shifter output
@@ -897,7 +946,7 @@ set pitch [expr {$group(width) + 3.6}]
 # Each shifter is listed as in, inb, out, outb and its rail, and each well
 # selector pair as its kind, its slot and the gates of its a and b sides.
 foreach {name units a b well gate shifter selector follower} {
-    s1  3 vdd t1     ws1  {s1on s1off gs1n gs1 t1}       {}                              {{wellmax w t1 vdd}}
+    s1  3 vdd t1     ws1  {s1on s1off gs1n gs1 t1}       {}                              {{wellmax w gs1 vdd}}
         s1off
     sf  3 t1  b2     t1   {sfon sfoff gsfn gsf t1}       {}                              {}
         sfoff

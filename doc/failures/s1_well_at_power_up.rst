@@ -13,3 +13,6 @@ Fix. S1's well is taken from a cross-coupled pair of low-threshold PMOS
 enough, and each side conducts once its terminal is about 0.4 V above the
 other. The forward bias fell to 0.28 V at ss_cold (core bench with the supply
 ramp).
+
+The pair was later split by oxide, because t1 does go more than VDD below
+VDD early in start-up (failure note Thin oxide on t1 in S1's well selector).
