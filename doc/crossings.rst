@@ -36,13 +36,17 @@ corners are defined in signoff/crossings/taibs_crossings.toml:
      - resistors high, capacitors low
 
 The figures below are from one run of ``make crossings`` on 2026-12-24, on the
-schematics of the commit that added this page. These runs use the block
-schematics, the core included (without its extraction), and the nominal
-models, with no mismatch. The divider's bench has no supply, so it is not
-run here; the comparator bench runs the divider with the comparator at every
-crossing. Every block works at every crossing and no row is missed, so no
-case was added as a row. Blocks with no passives (clkin, nonoverlap, cvsl,
-switch, ctrl) give the same figures at slow_cold and slow_passives_fast.
+schematics of commit d5ac6df, after So's turn-on moved to e26 and S1's well
+selector was split by oxide. These runs use the block schematics, the core
+included (without its extraction), and the nominal models, with no mismatch.
+The divider's bench has no supply, so it is not run here; the comparator
+bench runs the divider with the comparator at every crossing. Every block
+works at every crossing. One figure is outside the limit of a row that holds
+it elsewhere: the comparator's kick at fast_passives_slow is 2.56 mV, where
+the comparator_kick row holds 2.5 mV at tt only, as the plan's kick budget
+is stated there. It was not added as a row. Blocks with no passives (clkin,
+nonoverlap, cvsl, switch, ctrl) give the same figures at slow_cold and
+slow_passives_fast.
 
 .. list-table::
    :header-rows: 1
@@ -64,19 +68,19 @@ switch, ctrl) give the same figures at slow_cold and slow_passives_fast.
      - 50.1
      - 49.9
    * - smallest gap of the edge order, ns (at least 1)
-     - 1.49
-     - 1.33
-     - 1.49
-     - 0.94
+     - 1.74
+     - 1.58
+     - 1.74
+     - 1.13
    * - dead time, shortest, ns (at least 3)
-     - 6.07
-     - 5.07
-     - 6.07
+     - 6.08
+     - 5.06
+     - 6.08
      - 3.45
    * - dead time, longest, ns (at most 8)
-     - 7.60
-     - 6.38
-     - 7.60
+     - 7.59
+     - 6.37
+     - 7.59
      - 4.38
    * - shifter turn-off on a 5.05 V rail, ns
      - 1.39
@@ -124,12 +128,12 @@ switch, ctrl) give the same figures at slow_cold and slow_passives_fast.
      - 15.9
      - 10.4
    * - core start-up to 3.6 V, us (at most 25)
-     - 8.92
-     - 6.14
-     - 7.82
+     - 8.72
+     - 6.22
+     - 7.53
      - 4.71
    * - largest blocking source-gate voltage, V (at most 0.5)
-     - 0.446
-     - 0.333
-     - 0.460
-     - 0.390
+     - 0.373
+     - 0.366
+     - 0.377
+     - 0.406
