@@ -44,6 +44,12 @@ review-runs:
 	$(SIGNOFF) sim signoff/taibs.toml stress regulation --corner ff_hot --samples 0 --out build/review/ff_hot
 	$(SIGNOFF) sim signoff/taibs.toml ron --corner ss_cold,ff_hot --out build/review/ron
 
+# en held low from regulation for 100 us while the rail is loaded, outside CI;
+# the figures are recorded in doc/design_review.rst with the run.
+.PHONY: en-low
+en-low: layout
+	$(SIGNOFF) sim signoff/review/taibs_en_low.toml stress_en_low --corner ss_cold,ff_hot --samples 0 -j 2 --out build/review/en_low
+
 # Each block's shortest bench at the crossings of the ranges, outside CI;
 # the figures are recorded in doc/crossings.rst with the run.
 CROSSINGS := slow_cold,fast_hot_low,slow_passives_fast,fast_passives_slow

@@ -36,8 +36,9 @@ proc main {arguments} {
     if {[llength $arguments] > 1} {
         error "usage: tclsh benches/stress.tcl ?circuit.sp?"
     }
-    set circuit [file normalize [expr {[llength $arguments] ? [lindex $arguments 0] \
-        : [file join $root benches fragments stress_circuit.sp]}]]
+    # a circuit named relative to the project's root, as the configuration names it
+    set circuit [file normalize [file join $root [expr {[llength $arguments] ? [lindex $arguments 0] \
+        : [file join benches fragments stress_circuit.sp]}]]]
     foreach path [list $header $netlist_file $circuit] {
         if {![file isfile $path]} {
             error "$path is missing"

@@ -54,19 +54,31 @@ xls12 s12on s12off gs12n gs12 ws12 vdd vss taibs_cvsl
 xfl12 vdd s12off gs12 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * So, t2 to the rail in phase 1, well wso on the higher of the two
-* t2 passes the rail only after S1 has begun to recharge t1. The t2 side of
-* the well turns on a few ns after S1, when t2 is close to the rail, and So
-* a few ns later still, once t2 has passed it. Otherwise a cross-coupled pair
+* t2 passes the rail only after S1 has begun to recharge t1, late in the
+* phase early in start-up. The t2 side of the well turns on two delay points
+* before So, once t2 has passed the rail. Otherwise a cross-coupled pair
 * holds the well: the rail is the higher in phase 2 once regulating, but t2
 * early in start-up. So's shifter runs from the rail, so that So blocks it
 * even while the well follows a t2 that has not yet passed it.
 xso t2 vboost gso wso taibs_switch
 xwso t2 vboost wso wot2 t2 taibs_wellsel
 xwsox t2 vboost wso vboost t2 taibs_wellsel
-xlwo woon wooff wovb wot2 wso vdd vss taibs_cvsl
+* native clamp from t2
+* Early in start-up t2 stays above the rail in phase 2 by less than the
+* pair's threshold, and the well floated more than a junction's drop below t2
+* for much of each phase. The native device only ever pulls the well up, to a
+* threshold below t2.
+xwson t2 t2 wso vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The well's shifter runs from the rail, not from the well: at each phase 2
+* edge it lifts its output from the rail's charge, where from the well it
+* dragged the well more than a junction drop under the rail.
+xlwo woon wooff wovb wot2 vboost vdd vss taibs_cvsl
 xlso soon sooff gson gso vboost vdd vss taibs_cvsl
-* native follower, as for S1
-xflo vdd sooff gso vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* native follower from the rail
+* Fed from VDD it lifted So's gate above a rail still under VDD and forward
+* biased the shifter's PMOS drain. From the rail it holds the gate at the
+* rail, which is the level So must block, until the shifter takes over.
+xflo vboost sooff gso vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Sg, b2 to ground in phase 2
 * 20 um of thick oxide: b2 sits a VDD below t1 when Sf is on.

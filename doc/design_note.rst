@@ -77,8 +77,9 @@ below the terminal it must block.
      - ws12
    * - So
      - t2 to vboost
-     - wso, to t2 from a few ns after S1 turns on to the end of phase 1, and
-       otherwise held by a thick cross-coupled pair
+     - wso, to t2 from two delay points before So turns on to the end of
+       phase 1, and otherwise held by a thick cross-coupled pair and a native
+       clamp from t2
      - vboost
 
 S1's well selector is split by oxide. Early in start-up, while t1 shares
@@ -94,15 +95,22 @@ Sf has no body effect at all, since its well sits on its source. S1 and Sf
 have only VDD of gate drive at ss_cold, so they are three 10 um units each.
 S12 and So have 3 V or more and one unit each.
 
-Every switch gate also has a native NMOS (nfet_05v0_nvt) follower from VDD,
-on while its switch is off. Early in start-up the pump nodes that power the
-shifters are below the thick-oxide thresholds, and a shifter cannot lift a
-gate. The follower holds it within about 0.5 V of VDD, and is cut off once
-the shifter takes the gate higher.
+Every switch gate also has a native NMOS (nfet_05v0_nvt) follower, on while
+its switch is off. Early in start-up the pump nodes that power the shifters
+are below the thick-oxide thresholds, and a shifter cannot lift a gate. The
+followers of S1, Sf and S12 are fed from VDD and hold their gates within
+about 0.5 V of VDD. So's follower is fed from the rail, which is the level So
+must block, so it never lifts So's gate above a rail still below VDD, where
+the gate would forward-bias the drain of the shifter's PMOS in the rail's
+n-well. Each follower is cut off once its shifter takes the gate higher.
 
 So's shifter runs from the rail rather than from wso, because wso follows t2
 for a few ns before t2 has passed the rail, and So must still block the rail
-then.
+then. The well's own shifter runs from the rail too, so that the charge for
+its output at each phase 2 edge comes from the rail and not from the well.
+Early in start-up t2 stays above the rail in phase 2 by less than the
+cross-coupled pair's threshold, so a diode-connected native device from t2
+holds wso within a threshold of t2. It only ever pulls the well up.
 
 Edge order
 ----------
@@ -110,7 +118,7 @@ Edge order
 The thesis's two-phase generator (section 2.5) gives one dead time between
 two phases. TAIBS needs a fixed order inside each phase, because Sf
 conducting while t1 is still high lifts t2 toward 6 V, and S1 or Sf still on
-when b1 rises returns charge to VDD. The generator is one delay line of 20
+when b1 rises returns charge to VDD. The generator is one delay line of 26
 long-channel inverters. Each tap decodes its window from two points of the
 line, turning on at the later point and off at the earlier one, so one line
 gives the order at both clock edges:
@@ -143,7 +151,7 @@ gives the order at both clock edges:
    * - e9
      -
      - S12 on
-   * - e16
+   * - e24
      - So's well to t2
      -
    * - e26

@@ -179,8 +179,10 @@ without simulating slow supply ramps. It reported five faults.
        0.74 V above it for 6.2 ns, because the well's shifter had no usable
        rail.
      - row missed
-     - A thick cross-coupled pair joins the timed selector on wso.
-     - stress bench; the row is still missed (signoff/pending)
+     - A thick cross-coupled pair joins the timed selector on wso, and later
+       a native clamp from t2 (failure note So's junctions early in start-up
+       and at the phase 2 edge).
+     - stress bench, figure junction_fwd_max, row junction_forward
    * - R2
      - S12's well moved to t1 at e5, before b1 rose, while t2 was still above
        t1: 0.74 V of source-gate voltage in regulation at ss_cold.
@@ -191,15 +193,17 @@ without simulating slow supply ramps. It reported five faults.
      - Shifters pull down the well they run from, and So's gate followed wso
        down; the follower later lifted So's gate above a low rail.
      - row missed
-     - So's shifter runs from the rail. The follower still lifts its output
-       above a rail under about 1.3 V.
-     - stress and core benches; junction_forward still missed
+     - So's shifter runs from the rail, and later So's follower too, so that
+       it no longer lifts So's gate above a rail under VDD.
+     - stress and core benches, row junction_forward
    * - R4
      - With en low and the rail loaded, t2 ends more than 0.6 V above So's
        well after about 50 us at ss_cold.
      - risks junction_forward
-     - none yet
-     - no bench yet (signoff/pending, en_low_under_load)
+     - None needed. The case was reasoned, and does not occur when simulated:
+       the cross-coupled pair takes the well up to t2 once the rail has
+       fallen a threshold below it (run E below).
+     - make en-low, outside CI (run E)
    * - R5
      - During start-up at ss_cold So turns on before t2 passes the rail in a
        third of the packets, worst -0.52 V.
@@ -220,6 +224,54 @@ core bench's switch_blocking figure is 0.467 V at ff_hot and 0.450 V at
 ss_cold. These figures come from the core bench with extra print lines for
 these nodes, run once at each of the two corners; no row of the project
 holds the thin device's voltages.
+
+Review of the later switch changes
+----------------------------------
+
+Four later changes to the switch scheme were reviewed by a reviewer who had
+no part in them, with the specification, the plan, the changed cells and the
+earlier reviews: So turning on at e26, S1's well selector split by oxide,
+So's follower fed from the rail, and the native clamp from t2 on So's well.
+The review ran the core, stress, regulation and start-up benches on the
+schematic at ss_cold and ff_hot, decks of its own with every pump node saved
+(en held low for 160 us with the rail loaded among them) and DC sweeps of the
+native devices. It did not run the regulation bench at ff_hot, and it saw the
+core before the well's shifter moved to the rail. It reported two faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - So's well still moved to t2 at e16 while So now turned on at e26. In
+       start-up with 3 uA at ss_cold, t2 was still up to 1 V below the rail
+       then, and So's rail-side junction was forward-biased by 0.71 to 0.98 V
+       for up to 4.5 ns in eight packets, 0.5 ns short of the junction rule.
+       The stress bench, at no load, does not meet the case.
+     - risks junction_forward
+     - The well's tap moved to e24. With the well's shifter on the rail, the
+       core bench with 3 uA at ss_cold on the extracted core keeps the well
+       within 0.06 V of the rail.
+     - core bench, with the well saved, run once at ss_cold on the extracted
+       core; no row holds the loaded start-up's junctions
+   * - L2
+     - The thin device of S1's split selector reached 1.996 V gate to well
+       and 1.998 V gate to VDD at ff_hot, 16 to 18 mV over the 1.98 V top of
+       the supply range, for about 0.1 ns on each of S1's turn-off edges.
+     - minor
+     - None. The excess is the undershoot of S1's gate below 0 on its edges,
+       and the b1 driver's thin PMOS sees the same (2.002 V). Away from the
+       edges the device sees VDD, as every logic gate does.
+     - no row holds thin-oxide voltages
+
+The review found no fault in the follower fed from the rail or in the native
+clamp: the clamp leaks 5 pA backwards at ff_hot with t2 at 3 V and the well
+at 4 V, and with en held low for 160 us t2 stayed within 0.11 V of So's well.
 
 Runs
 ----

@@ -670,11 +670,22 @@ proc switch_group {name x0 y0 units a b well gate shifter selector follower} {
     via2 $xvdd $group(bus,vdd)
     group_pin vdd $xvdd
 
-    # native follower beside the gate shifter output
+    # Native follower beside the gate shifter output. Its drain is VDD, or
+    # the gate shifter's rail taken from the rail's line left of the group.
+    lassign [concat $follower vdd] follower drain
     set f [group_place ${name}_follower follow follow $x0 $y0]
     set y [stripy $f 0]
-    rect metal1 $xvdd [expr {$y - 0.15}] [stripx $f 0] [expr {$y + 0.15}]
-    via1 $xvdd $y
+    if {$drain eq "vdd"} {
+        rect metal1 $xvdd [expr {$y - 0.15}] [stripx $f 0] [expr {$y + 0.15}]
+        via1 $xvdd $y
+    } elseif {$drain eq [lindex $gate 4]} {
+        set x [expr {$x0 + $group(x,railg)}]
+        rect metal1 $x [expr {$y - 0.15}] [stripx $f 0] [expr {$y + 0.15}]
+        via1 $x $y
+        vwire metal2 $x $y [expr {$y0 + $group(y,loadtop) + $group(rail,g)}] 0.3
+    } else {
+        error "$name: the follower's drain must be vdd or the gate shifter's rail"
+    }
     rect metal1 [stripx $f 1] [expr {$y - 0.15}] [stripx $c1 0] [expr {$y + 0.15}]
     lassign [gate $f bottom] x yg
     via1 $x $yg h
@@ -952,8 +963,8 @@ foreach {name units a b well gate shifter selector follower} {
         sfoff
     s12 1 t1  t2     ws12 {s12on s12off gs12n gs12 ws12} {w12on w12off w12t2 w12t1 ws12} {{wellsel w w12t1 w12t2}}
         s12off
-    so  1 t2  vboost wso  {soon sooff gson gso vboost}   {woon wooff wovb wot2 wso}      {{wellsel w wot2 t2} {wellsel g vboost t2}}
-        sooff
+    so  1 t2  vboost wso  {soon sooff gson gso vboost}   {woon wooff wovb wot2 vboost}   {{wellsel w wot2 t2} {wellsel g vboost t2}}
+        {sooff vboost}
 } {
     set groups($name) [switch_group $name $gx $yup $units $a $b $well $gate $shifter $selector $follower]
     set gx [expr {$gx + $pitch}]
@@ -961,7 +972,25 @@ foreach {name units a b well gate shifter selector follower} {
 set falls [concat $group_pins [list [list b1n3 [dict get $stage link]] [list vdd [edge [dict get $stage p] left]]]]
 set busleft [expr {[dict get $c1 right] + 1.0}]
 set busright [expr {$gx - $pitch + $group(width) + 1.5}]
-set c2 [capacitor c2 [expr {$busright + 2.0}] $yup]
+
+# So's well clamp, a diode-connected native device right of the So group at
+# the height of the well slab: its source on the slab's end, its drain and
+# gate up to the t2 bus, which reaches over to it. It stands clear of the
+# group's n-well by the spacing of a thick-oxide well.
+set g $groups(so)
+set y [expr {$yup + ($group(y,selecttop) + $group(y,unitbottom)) / 2.0}]
+set clamp [place so_clamp nfet_05v0_nvt [expr {$busright + 1.3}] $y $group(size,follow)]
+set y [stripy $clamp 0]
+rect metal1 [dict get $g rail] [expr {$y - 0.15}] [stripx $clamp 0] [expr {$y + 0.15}]
+lassign [gate $clamp bottom] xg yg
+lassign [strip $clamp 1] x sy1 sy2
+rect metal1 $xg [expr {$yg - 0.13}] $x [expr {$yg + 0.13}]
+rect metal1 [expr {$x - 0.15}] [expr {$yg - 0.13}] [expr {$x + 0.15}] [expr {$sy1 + 0.3}]
+via1 $x [expr {$sy2 - 0.3}]
+vwire metal2 $x [expr {$sy2 - 0.3}] $group(bus,t2) 0.2
+via2 $x $group(bus,t2)
+hwire metal3 $group(bus,t2) $busright $x 0.6
+set c2 [capacitor c2 [expr {$busright + 4.5}] $yup]
 set sg [sg_switch [expr {[dict get $c2 right] + 2.0}] $yup]
 lappend falls [list sgg [lindex [dict get $sg gate] 0]]
 set right [expr {[dict get $sg right] + 1.5}]
@@ -1068,22 +1097,22 @@ delay 9 9
 # S12 window
 window s12 e1 e9
 
-delay 10 16
+delay 10 24
 
 # So well window
-window wo e0 e16
+window wo e0 e24
 
-delay 17 26
+delay 25 26
 
 # So window
 window so e0 e26
 set logic(end) [expr {$logic(cursor) - $logic(gap)}]
 
 set lanes {o.b1w o.b1n b1hi b1n1 b1n2 o.sgw o.sgn sgon sgn o.e0n e2 e3 e5 e10 e11 e12
-           e13 e14 e15 e17 e18 e19 e20 e21 e22 e23 e24 e25 o.w12wn o.w12w o.w12n w12on o.s1wn o.s1n s1on o.sfn sfon
+           e13 e14 e15 e16 e17 e18 e19 e20 e21 e22 e23 e25 o.w12wn o.w12w o.w12n w12on o.s1wn o.s1n s1on o.sfn sfon
            o.s12wn o.s12w o.s12n s12on o.wown o.wow o.won woon o.sown o.sow o.son soon}
 foreach net $lanes { lane $net }
-foreach {net k} {e0 0 e4 1 o.s1w 1 e6 2 e9 2 e1 3 e16 3 e26 3 e7 4 e8 4} { track $net $k }
+foreach {net k} {e0 0 e4 1 o.s1w 1 e6 2 e9 2 e1 3 e24 3 e26 3 e7 4 e8 4} { track $net $k }
 
 hwire metal1 $logic(top) $inside $logic(end) 0.34
 hwire metal1 $logic(bottom) [expr {$ring / 2.0}] [expr {$right + 1.0 - $ring / 2.0}] 0.34

@@ -1,5 +1,5 @@
 * TAIBS fixture: supplies, clock, reference, control and the rail's own load
-.param vdd=1.8 vref=0.9 fclk=1e7
+.param vdd=1.8 vref=0.9 fclk=1e7 en_rise=200n
 
 * supplies
 * Each bench gives vsupply, the TAIBS supply, itself. The mux switch has a
@@ -13,7 +13,7 @@ vref vref_source 0 {vref}
 rref vref_source vref 1k
 vrstn rstn_source 0 pwl(0 0 100n 0 102n {vdd})
 rrstn rstn_source rst_n 1k
-ven en_source 0 pwl(0 0 200n 0 202n {vdd})
+ven en_source 0 pwl(0 0 {en_rise} 0 {en_rise+2e-9} {vdd})
 ren en_source en 1k
 
 xtop clk rst_n en vref vboost ready vdd 0 taibs_top
