@@ -55,8 +55,8 @@ xfl12 vdd s12off gs12 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 
 
 * So, t2 to the rail in phase 1, well wso on the higher of the two
 * t2 passes the rail only after S1 has begun to recharge t1, late in the
-* phase early in start-up. The t2 side of the well turns on two delay points
-* before So, once t2 has passed the rail. Otherwise a cross-coupled pair
+* phase early in start-up. The t2 side of the well turns on four delay points
+* before So, as t2 passes the rail. Otherwise a cross-coupled pair
 * holds the well: the rail is the higher in phase 2 once regulating, but t2
 * early in start-up. So's shifter runs from the rail, so that So blocks it
 * even while the well follows a t2 that has not yet passed it.

@@ -6,7 +6,7 @@
 * one, so a tap that must turn on late and off early holds the order at both
 * edges. Even points follow ck, odd points are inverted.
 * Phase 1 (ck high): Sg off (e0), S12 off and its well to t2 (e1), b1 falls
-* (e4), S1 and Sf on (e8), the So well to t2 (e24), So on (e26).
+* (e4), S1 and Sf on (e8), the So well to t2 (e22), So on (e26).
 * Phase 2 (ck low): S1, Sf, So and the So well off (e0), Sg on (e4), b1 rises
 * (e6), the S12 well to t1 (e7), S12 on (e9).
 
@@ -53,7 +53,7 @@ xw12inv w12wn w12w vdd vss taibs_nonoverlap_inv
 * phase 1 windows, high while ck is high
 xs1nand s1wn e0 e8 vdd vss taibs_nonoverlap_nand
 xs1inv s1wn s1w vdd vss taibs_nonoverlap_inv
-xwonand wown e0 e24 vdd vss taibs_nonoverlap_nand
+xwonand wown e0 e22 vdd vss taibs_nonoverlap_nand
 xwoinv wown wow vdd vss taibs_nonoverlap_inv
 xsonand sown e0 e26 vdd vss taibs_nonoverlap_nand
 xsoinv sown sow vdd vss taibs_nonoverlap_inv

@@ -151,7 +151,7 @@ gives the order at both clock edges:
    * - e9
      -
      - S12 on
-   * - e24
+   * - e22
      - So's well to t2
      -
    * - e26

@@ -1097,22 +1097,22 @@ delay 9 9
 # S12 window
 window s12 e1 e9
 
-delay 10 24
+delay 10 22
 
 # So well window
-window wo e0 e24
+window wo e0 e22
 
-delay 25 26
+delay 23 26
 
 # So window
 window so e0 e26
 set logic(end) [expr {$logic(cursor) - $logic(gap)}]
 
 set lanes {o.b1w o.b1n b1hi b1n1 b1n2 o.sgw o.sgn sgon sgn o.e0n e2 e3 e5 e10 e11 e12
-           e13 e14 e15 e16 e17 e18 e19 e20 e21 e22 e23 e25 o.w12wn o.w12w o.w12n w12on o.s1wn o.s1n s1on o.sfn sfon
+           e13 e14 e15 e16 e17 e18 e19 e20 e21 e23 e24 e25 o.w12wn o.w12w o.w12n w12on o.s1wn o.s1n s1on o.sfn sfon
            o.s12wn o.s12w o.s12n s12on o.wown o.wow o.won woon o.sown o.sow o.son soon}
 foreach net $lanes { lane $net }
-foreach {net k} {e0 0 e4 1 o.s1w 1 e6 2 e9 2 e1 3 e24 3 e26 3 e7 4 e8 4} { track $net $k }
+foreach {net k} {e0 0 e4 1 o.s1w 1 e6 2 e9 2 e1 3 e22 3 e26 3 e7 4 e8 4} { track $net $k }
 
 hwire metal1 $logic(top) $inside $logic(end) 0.34
 hwire metal1 $logic(bottom) [expr {$ring / 2.0}] [expr {$right + 1.0 - $ring / 2.0}] 0.34
