@@ -112,9 +112,13 @@ the clock edge that follows that decision. From then on the rail is held in
 skip mode and ready stays high until en or rst_n falls.
 
 With en low the pump stops and the rail decays at the rate set by its load.
-Pull en low only for short pauses with a loaded rail: after a long pause
-under load, the pump's inner nodes are left in a state that has not been
-characterised (signoff/pending, en_low_under_load).
+The core idles in phase 2, and once the rail has fallen a threshold below the
+pump's inner nodes, So's well follows them. A pause of 100 us at 3 uA, in
+which the rail fell from 4.0 V to below 1.6 V, left every junction within
+0.27 V of forward bias at ss_cold and ff_hot (design review, run E, on a
+core before the last changes to So's follower and well). When en rises again
+the pump starts as from power-up, and ready rises once the rail is back in
+regulation.
 
 Overload
 --------
@@ -141,7 +145,7 @@ for the rows that are taken on the mismatch samples alone. The table is
 written by scripts/results_tables.tcl from the sign-off run named below.
 
 .. results: begin (scripts/results_tables.tcl)
-Figures from the CI command, bash .ci/run, on a clean clone of commit 54eadc2 on 2026-12-24 (SIGNOFF OPEN on signoff/taibs.toml in 1389 s and SIGNOFF PASS on signoff/taibs_core.toml in 96 s, 1561 s in all on 8 cores).
+Figures from the CI command, bash .ci/run, on a clean clone of commit d28b561 on 2026-12-25 (SIGNOFF PASS on signoff/taibs.toml in 1575 s and SIGNOFF PASS on signoff/taibs_core.toml in 70 s, 1692 s in all on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -155,37 +159,37 @@ Figures from the CI command, bash .ci/run, on a clean clone of commit 54eadc2 on
      - View
    * - Output low limit, ripple included, 0 to 3 uA with 100 pF, with mismatch
      - at least 3.84 V
-     - 3.936
+     - 3.942
      - 
-     - 3.973
+     - 3.966
      - V
      - extracted core
    * - Output high limit, ripple included, 0 to 3 uA with 100 pF, with mismatch
      - at most 4.16 V
-     - 3.958
+     - 3.969
      - 
-     - 4.021
+     - 4.028
      - V
      - extracted core
    * - Start-up from zero to 3.6 V into 100 pF and 3 uA
      - at most 25 us
-     - 3.784
-     - 5.478
-     - 10.40
+     - 3.984
+     - 5.683
+     - 10.79
      - us
      - extracted core
    * - Ripple in regulation, peak to peak
      - at most 100 mV
-     - 17.28
-     - 31.62
-     - 44.54
+     - 18.59
+     - 31.34
+     - 54.56
      - mV
      - extracted core
    * - Largest gate-source, gate-drain or drain-source voltage of any device
      - at most 5.5 V
-     - 4.194
-     - 4.472
-     - 4.665
+     - 4.248
+     - 4.596
+     - 4.836
      - V
      - extracted core
    * - Switch on-resistance, highest over 0 to VDD
@@ -204,16 +208,16 @@ Figures from the CI command, bash .ci/run, on a clean clone of commit 54eadc2 on
      - schematic
    * - Supply current in regulation at 3 uA load
      - at most 160 uA
-     - 28.73
-     - 28.73
-     - 28.73
+     - 27.37
+     - 27.37
+     - 27.37
      - uA
      - extracted core
    * - Model start-up time against the transistors, magnitude of the error
      - at most 15 %
-     - 0.7050
-     - 3.310
-     - 3.310
+     - 2.881
+     - 3.481
+     - 3.481
      - %
      - model against extracted core
    * - THD of a full-scale sine sampled at 1 MS/s, model (stretch)
@@ -225,23 +229,23 @@ Figures from the CI command, bash .ci/run, on a clean clone of commit 54eadc2 on
      - model
    * - Output from a 1.5 V supply (stretch)
      - at least 3.8 V
-     - 3.842
+     - 3.771
      - 
-     - 3.842
+     - 3.771
      - V
      - extracted core
    * - Mean regulated output at the typical corner
      - 3.84 to 4.16 V
-     - 3.978
-     - 3.978
-     - 3.978
+     - 3.976
+     - 3.976
+     - 3.976
      - V
      - extracted core
    * - Mean regulated output at every corner
      - 3.84 to 4.16 V
      - 3.962
-     - 3.978
-     - 3.986
+     - 3.976
+     - 3.984
      - V
      - extracted core
    * - Failures of the self-checking logic bench around the model
@@ -283,21 +287,21 @@ Figures from the CI command, bash .ci/run, on a clean clone of commit 54eadc2 on
      - at least 1 ns
      - 1.134
      - 1.345
-     - 1.744
+     - 1.736
      - ns
      - schematic
    * - Dead time between the phases, shortest
      - at least 3 ns
      - 3.453
      - 4.247
-     - 6.085
+     - 6.084
      - ns
      - schematic
    * - Dead time between the phases, longest
      - at most 8 ns
      - 4.381
      - 5.374
-     - 7.579
+     - 7.588
      - ns
      - schematic
    * - Comparator kick at the divider tap
@@ -309,30 +313,37 @@ Figures from the CI command, bash .ci/run, on a clean clone of commit 54eadc2 on
      - schematic
    * - Largest forward bias of any source or drain junction lasting 5 ns or longer, once VDD is in range, power-up and start-up included
      - at most 0.6 V
-     - 0.9226
-     - 0.9875
-     - 1.038
+     - 0.5480
+     - 0.5901
+     - 0.5901
      - V
      - extracted core
    * - Largest source-gate voltage of S1, Sf, S12 or So while it must block, start-up and pumping included
      - at most 0.5 V
-     - 0.4119
-     - 0.4304
-     - 0.4304
+     - 0.4536
+     - 0.4764
+     - 0.4764
      - V
      - extracted
    * - t2 above the rail when So's gate first reaches 0.5 V below the rail, smallest over all packets
      - at least 0 V
-     - 0.2595
-     - 0.4896
-     - 0.5647
+     - 0.3503
+     - 0.5984
+     - 0.6504
+     - V
+     - extracted core
+   * - t2 above the rail when So's gate first reaches 0.5 V below the rail, smallest over the packets of start-up
+     - at least 0 V
+     - 0.3484
+     - 0.5716
+     - 0.7437
      - V
      - extracted core
    * - Rail's peak after start-up, where the first skip comes one decision late
      - at most 4.16 V
-     - 3.978
+     - 3.974
      - 4.036
-     - 4.077
+     - 4.072
      - V
      - extracted core
    * - Largest on-resistance of the model's fitted Ron(Vin) table, model
@@ -344,16 +355,16 @@ Figures from the CI command, bash .ci/run, on a clean clone of commit 54eadc2 on
      - model
    * - Lowest rail while ready is high, start-up into regulation
      - at least 3.84 V
-     - 3.962
-     - 3.994
-     - 4.006
+     - 3.959
+     - 3.984
+     - 3.997
      - V
      - extracted core
    * - Pump core alone, start-up from zero to 3.6 V into 100 pF and 3 uA
      - at most 25 us
-     - 3.724
-     - 5.330
-     - 9.850
+     - 3.921
+     - 5.529
+     - 10.25
      - us
      - extracted
 
@@ -403,9 +414,9 @@ Parameters fitted in the same run.
      - 0.8179
      - mV
    * - Output capacitance of TAIBS on the rail
-     - 0.9307
-     - 0.8196
-     - 1.050
+     - 0.9335
+     - 0.8224
+     - 1.053
      - pF
    * - Divider resistance
      - 4.245
@@ -413,14 +424,14 @@ Parameters fitted in the same run.
      - 3.869
      - MOhm
    * - Open-circuit voltage at a 4.0 V rail
-     - 4.866
-     - 4.256
-     - 5.413
+     - 4.842
+     - 4.194
+     - 5.384
      - V
    * - Output resistance at a 4.0 V rail
-     - 35.06
-     - 38.02
-     - 31.74
+     - 35.25
+     - 37.98
+     - 31.81
      - kOhm
    * - Largest Ron of the switch table
      - 271.6

@@ -254,9 +254,11 @@ core before the well's shifter moved to the rail. It reported two faults.
        for up to 4.5 ns in eight packets, 0.5 ns short of the junction rule.
        The stress bench, at no load, does not meet the case.
      - risks junction_forward
-     - The well's tap moved to e24. With the well's shifter on the rail, the
-       core bench with 3 uA at ss_cold on the extracted core keeps the well
-       within 0.06 V of the rail.
+     - The well's tap moved to e22, four delay points before So, which keeps
+       the edge order's 1 ns gap at ff_hot. With the well's shifter on the
+       rail, the core bench with 3 uA at ss_cold on the extracted core kept
+       the well within 0.06 V of the rail with the tap at e20 and at e24; e22
+       itself was not run in that bench.
      - core bench, with the well saved, run once at ss_cold on the extracted
        core; no row holds the loaded start-up's junctions
    * - L2
@@ -302,3 +304,16 @@ D. ``signoff sim signoff/taibs.toml ron --corner ss_cold,ff_hot``: 243 ohm at
    ss_cold with its maximum at vin = 0.78 V, and 305 ohm at ff_hot with its
    maximum at vin = 0.48 V. The spread is 15.9 % and 10.4 %. The maximum lies
    mid-range at both corners, as the finding predicted.
+
+E. ``make en-low`` on commit ea38470, before So's follower, its well's shifter
+   and the native clamp changed, on the extracted core: en held low for 100 us
+   from a regulation state (rail 4.0 V, t1 and t2 3.1 V) with 3 uA. The rail
+   fell to 0.86 V at ss_cold and 1.52 V at ff_hot, with t2 at 2.06 V and
+   2.05 V, so So's cross-coupled pair had taken over. The largest junction
+   forward bias lasting 5 ns was 0.27 V at ss_cold and 0.23 V at ff_hot, and
+   no device saw more than 4.0 V. The same run on the final core was started
+   and stopped unfinished, to leave the cores to CI, so it was not repeated
+   after those changes; the review of the later changes held en low for
+   160 us on their schematic, before the well's shifter moved to the rail,
+   and found t2 within 0.11 V of So's well.
+

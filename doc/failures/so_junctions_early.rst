@@ -20,10 +20,12 @@ well's tap had stayed at e16 when So moved to e26.
 
 Fix. So's follower is fed from the rail. A diode-connected native device from
 t2 holds the well within a threshold of t2. The well's shifter runs from the
-rail. The well's tap moved to e24. On the extracted core the stress bench now
-gives 0.590 V at tt, 0.572 V at ss_cold and 0.548 V at ff_hot, against the
-0.6 V of the junction row, and the core bench with 3 uA at ss_cold keeps the
-well within 0.06 V of the rail and 0.50 V of t2.
+rail. The well's tap moved to e22, four delay points before So (at e24 the
+edge order's gap between the two fell to 0.63 ns at ff_hot). With the tap at
+e24 the stress bench on the extracted core gave 0.590 V at tt, 0.572 V at
+ss_cold and 0.548 V at ff_hot, against the 0.6 V of the junction row, and
+the core bench with 3 uA at ss_cold kept the well within 0.06 V of the rail
+and 0.50 V of t2, as it did with the tap at e20.
 
 Earlier attempts, each in the stress bench at ss_cold: timed well selectors
 alone (0.74 V on So's t2 side), a cross-coupled pair on wso with So's shifter

@@ -1,0 +1,17 @@
+Ready set by the simulator, not by the circuit
+==============================================
+
+Seen in the CI run of commit 7580568: the ready_rail row failed at ff_hot,
+with ready rising at 2.80 us while the rail was at 2.74 V.
+
+Cause. The comparator said "below" throughout, and the ready flip-flop's
+clock, reset and D input were all still when it changed state, 1 ns before a
+falling clock edge. Every node of the kit's extracted flip-flop was saved
+around that instant: the latch moved to its other state within one time step
+of 0.25 ns, in the quiet part of the phase. The same deck with the step held
+to 1 ns gave the same flip; with ngspice's relative tolerance at 1e-4
+instead of its default 1e-3 ready stayed low. The run of commit 301142d,
+whose core differed only in So's well tap, did not show it.
+
+Fix. The start-up bench sets reltol to 1e-4, which makes it slower, so its
+time-out is raised.
