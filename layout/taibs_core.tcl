@@ -605,7 +605,7 @@ proc shifter_rail {net slot xgap x0 y0} {
 # side hangs from the selector row in slot w, over the empty well shifter
 # slot, and its n-well reaches up into the units' one. Both rings touch the
 # lower well bar, so the outer strips of each only need metal1 up to it.
-proc wellmax_pair {name x0 y0 a b ga gb xgate xvdd} {
+proc wellmax_pair {name x0 y0 b gb xgate xvdd} {
     global group
     set ybar [expr {$y0 + $group(y,selecttop)}]
     set thin [place ${name}_maxa $group(type,maxa) [expr {$x0 + $group(x,sg1)}] \
@@ -704,7 +704,7 @@ proc switch_group {name x0 y0 units a b well gate shifter selector follower} {
             if {$ga ne [lindex $gate 3] || $a ne "vdd"} {
                 error "$name: the thin side's gate must be the switch's gate and its terminal vdd"
             }
-            wellmax_pair $name $x0 $y0 $a $b $ga $gb $xgs $xvdd
+            wellmax_pair $name $x0 $y0 $b $gb $xgs $xvdd
             continue
         }
         set row select
