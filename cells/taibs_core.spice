@@ -72,7 +72,10 @@ xwson t2 t2 wso vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.5
 * The well's shifter runs from the rail, not from the well: at each phase 2
 * edge it lifts its output from the rail's charge, where from the well it
 * dragged the well more than a junction drop under the rail.
-xlwo woon wooff wovb wot2 vboost vdd vss taibs_cvsl
+* It is a half-size shifter: it drives one selector gate, and the crowbar
+* charge of a full-size one, drawn from the rail every cycle, lowers the
+* output at a low supply.
+xlwo woon wooff wovb wot2 vboost vdd vss taibs_cvsl_half
 xlso soon sooff gson gso vboost vdd vss taibs_cvsl
 * native follower from the rail
 * Fed from VDD it lifted So's gate above a rail still under VDD and forward

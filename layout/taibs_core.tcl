@@ -27,11 +27,14 @@ array set size {
     nand_p      {w 1 l 0.15}
     nand_n      {w 1 l 0.15}
 }
-# taibs_cvsl, taibs_switch and taibs_wellsel
+# taibs_cvsl and taibs_cvsl_half (the h sizes), taibs_switch and taibs_wellsel
 array set size {
     cvsl_p      {w 2 l 0.5}
     cvsl_c      {w 8 l 0.5}
     cvsl_n      {w 4 l 0.15}
+    cvsl_ph     {w 1 l 0.5}
+    cvsl_ch     {w 4 l 0.5}
+    cvsl_nh     {w 2 l 0.15}
     switch      {w 5 l 0.5 nf 2}
     wellsel     {w 2 l 0.5}
 }
@@ -431,6 +434,9 @@ array set group {
     input   {topc 0 botc 1 viagl 100 viagr 100}
     cascode {topc 1 botc 1}
     load    {topc 1 botc 1 viagt 100}
+    inputh   {topc 0 botc 1 viagl 100 viagr 100}
+    cascodeh {topc 1 botc 1}
+    loadh    {topc 1 botc 1 viagt 100}
     selecta {topc 1 botc 1 viagt 100}
     selectb {topc 1 botc 1 viagt 100}
     maxa    {topc 0 botc 1 viagt 100}
@@ -443,6 +449,7 @@ proc group_outline {y0} {
     global group size
     foreach {key type name} {
         input nfet_01v8 cvsl_n  cascode nfet_g5v0d10v5 cvsl_c  load pfet_g5v0d10v5 cvsl_p
+        inputh nfet_01v8 cvsl_nh  cascodeh nfet_g5v0d10v5 cvsl_ch  loadh pfet_g5v0d10v5 cvsl_ph
         selecta pfet_g5v0d10v5 wellsel  selectb pfet_g5v0d10v5 wellsel
         maxa pfet_01v8_lvt wellmax_a  maxb pfet_g5v0d10v5 wellmax_b
         unit pfet_g5v0d10v5 switch  follow nfet_05v0_nvt follower
@@ -478,6 +485,13 @@ proc group_outline {y0} {
     set group(y,load) [expr {$top + $group(n_p) + [height $group(geo,load)] / 2.0}]
     set top [expr {$group(y,load) + [height $group(geo,load)] / 2.0}]
     set group(y,loadtop) $top
+    # A half-size shifter's inputs and cascodes share the bottom edges of the
+    # full-size ones, so that the cascode gates meet the same vdd bar; its
+    # loads share their centre line, and their sources are carried up to the top.
+    foreach row {input cascode} {
+        set group(y,${row}h) [expr {$group(y,$row) - ([height $group(geo,$row)] - [height $group(geo,${row}h)]) / 2.0}]
+    }
+    set group(y,loadh) $group(y,load)
     set group(y,select) [expr {$top + $group(wells) + [height $group(geo,selecta)] / 2.0}]
     set top [expr {$group(y,select) + [height $group(geo,selecta)] / 2.0}]
     set group(y,selecttop) $top
@@ -500,30 +514,36 @@ proc group_place {name slot row x0 y0} {
     return [place ${name}_$slot $group(type,$row) [expr {$x0 + $group(x,$slot)}] [expr {$y0 + $group(y,$row)}] $group(size,$row)]
 }
 
-# one shifter in slot g or w; returns its output verticals and its rail
-proc shifter {name slot x0 y0 in inb out outb} {
+# one shifter in slot g or w, full size or, with size h, half size; returns
+# its output verticals and its rail
+proc shifter {name slot x0 y0 in inb out outb {size ""}} {
     global group
-    set n1 [group_place ${name}_mn1 ${slot}1 input $x0 $y0]
-    set n2 [group_place ${name}_mn2 ${slot}2 input $x0 $y0]
-    set c1 [group_place ${name}_mc1 ${slot}1 cascode $x0 $y0]
-    set c2 [group_place ${name}_mc2 ${slot}2 cascode $x0 $y0]
-    set p1 [group_place ${name}_mp1 ${slot}1 load $x0 $y0]
-    set p2 [group_place ${name}_mp2 ${slot}2 load $x0 $y0]
+    set n1 [group_place ${name}_mn1 ${slot}1 input$size $x0 $y0]
+    set n2 [group_place ${name}_mn2 ${slot}2 input$size $x0 $y0]
+    set c1 [group_place ${name}_mc1 ${slot}1 cascode$size $x0 $y0]
+    set c2 [group_place ${name}_mc2 ${slot}2 cascode$size $x0 $y0]
+    set p1 [group_place ${name}_mp1 ${slot}1 load$size $x0 $y0]
+    set p2 [group_place ${name}_mp2 ${slot}2 load$size $x0 $y0]
 
     # sources to the rings, and the rings down to vss in the channel
     tie $n1 0 [edge $n1 left]
     tie $n2 1 [edge $n2 right]
-    foreach n [list $n1 $n2] side {left right} {
+    foreach n [list $n1 $n2] side {left right} i {0 1} {
         set x [edge $n $side]
         set y [expr {[lindex [strip $n 0] 1] + 0.3}]
         via1 $x $y
+        # on a half-size input the tie comes down near the via: join them
+        lassign [strip $n $i] xs y1 y2
+        if {($y1 + $y2) / 2.0 - 0.5 - ($y + 0.16) < 0.14} {
+            rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {($y1 + $y2) / 2.0}]
+        }
         vwire metal2 $x $y $y0 0.2
         group_pin vss $x
     }
     set y [stripy $p1 1]
     set xgap [expr {([edge $p1 right] + [edge $p2 left]) / 2.0}]
     rect metal1 [stripx $p1 1] [expr {$y - 0.3}] [stripx $p2 0] [expr {$y + 0.3}]
-    rect metal1 [expr {$xgap - 0.3}] $y [expr {$xgap + 0.3}] [edge $p1 top]
+    rect metal1 [expr {$xgap - 0.3}] $y [expr {$xgap + 0.3}] [expr {$y0 + $group(y,loadtop)}]
     hwire metal1 [edge $p1 top] [expr {[edge $p1 left] - 0.2}] [expr {[edge $p2 right] + 0.2}] 0.3
 
     # inputs down to the channel below the group
@@ -657,7 +677,8 @@ proc switch_group {name x0 y0 units a b well gate shifter selector follower} {
     shifter_rail [lindex $gate 4] g $xgap $x0 $y0
     set cascodes [list $c1 $c2]
     if {$shifter ne ""} {
-        lassign [shifter ${name}_well w $x0 $y0 {*}[lrange $shifter 0 3]] xws1 xws2 c3 c4 p3 p4 xgap
+        lassign [shifter ${name}_well w $x0 $y0 {*}[lrange $shifter 0 3] {*}[lrange $shifter 5 5]] \
+            xws1 xws2 c3 c4 p3 p4 xgap
         shifter_rail [lindex $shifter 4] w $xgap $x0 $y0
         lappend cascodes $c3 $c4
     }
@@ -954,8 +975,9 @@ set c1 [capacitor c1 [expr {[dict get $stage link] + 2.0}] $yup]
 set gx [expr {[dict get $c1 right] + 3.0}]
 set pitch [expr {$group(width) + 3.6}]
 
-# Each shifter is listed as in, inb, out, outb and its rail, and each well
-# selector pair as its kind, its slot and the gates of its a and b sides.
+# Each shifter is listed as in, inb, out, outb and its rail, then h for a
+# half-size one, and each well selector pair as its kind, its slot and the
+# gates of its a and b sides.
 foreach {name units a b well gate shifter selector follower} {
     s1  3 vdd t1     ws1  {s1on s1off gs1n gs1 t1}       {}                              {{wellmax w gs1 vdd}}
         s1off
@@ -963,7 +985,7 @@ foreach {name units a b well gate shifter selector follower} {
         sfoff
     s12 1 t1  t2     ws12 {s12on s12off gs12n gs12 ws12} {w12on w12off w12t2 w12t1 ws12} {{wellsel w w12t1 w12t2}}
         s12off
-    so  1 t2  vboost wso  {soon sooff gson gso vboost}   {woon wooff wovb wot2 vboost}   {{wellsel w wot2 t2} {wellsel g vboost t2}}
+    so  1 t2  vboost wso  {soon sooff gson gso vboost}   {woon wooff wovb wot2 vboost h} {{wellsel w wot2 t2} {wellsel g vboost t2}}
         {sooff vboost}
 } {
     set groups($name) [switch_group $name $gx $yup $units $a $b $well $gate $shifter $selector $follower]
