@@ -35,9 +35,11 @@ corners are defined in signoff/crossings/taibs_crossings.toml:
      - 85 C
      - resistors high, capacitors low
 
-The figures below are from one run of ``make crossings`` on 2026-12-24, on the
-schematics of commit d5ac6df, after So's turn-on moved to e26 and S1's well
-selector was split by oxide. These runs use the block schematics, the core
+The figures below are from one run of ``make crossings`` on 2026-12-25, on the
+schematics of commit 4fff3fa, with So's well tap at e22, its follower and its
+well's shifter on the rail, the native clamp on its well and that shifter at
+half size. Against the run on commit d5ac6df, before those changes, only the
+core's two rows moved. These runs use the block schematics, the core
 included (without its extraction), and the nominal models, with no mismatch.
 The divider's bench has no supply, so it is not run here; the comparator
 bench runs the divider with the comparator at every crossing. Every block
@@ -128,12 +130,12 @@ slow_passives_fast.
      - 15.9
      - 10.4
    * - core start-up to 3.6 V, us (at most 25)
-     - 8.72
-     - 6.22
-     - 7.53
-     - 4.71
+     - 8.63
+     - 6.24
+     - 7.43
+     - 4.82
    * - largest blocking source-gate voltage, V (at most 0.5)
-     - 0.373
-     - 0.366
-     - 0.377
-     - 0.406
+     - 0.395
+     - 0.363
+     - 0.387
+     - 0.407

@@ -113,12 +113,11 @@ skip mode and ready stays high until en or rst_n falls.
 
 With en low the pump stops and the rail decays at the rate set by its load.
 The core idles in phase 2, and once the rail has fallen a threshold below the
-pump's inner nodes, So's well follows them. A pause of 100 us at 3 uA, in
-which the rail fell from 4.0 V to below 1.6 V, left every junction within
-0.27 V of forward bias at ss_cold and ff_hot (design review, run E, on a
-core before the last changes to So's follower and well). When en rises again
-the pump starts as from power-up, and ready rises once the rail is back in
-regulation.
+pump's inner nodes, So's well follows them. A pause of 100 us from
+regulation at 3 uA left every junction within 0.26 V of forward bias at
+ss_cold and ff_hot (design review, run E, on the extracted core of commit
+4fff3fa). When en rises again the pump starts as from power-up, and ready
+rises once the rail is back in regulation.
 
 Overload
 --------
@@ -444,8 +443,9 @@ Parameters fitted in the same run.
 Curves
 ------
 
-The curves below were made by ``make plots`` on 2026-12-24 from the benches
-and cells of commit 54eadc2 (doc/datasheet_plots.py draws them), except the
+The curves below were made by ``make plots`` on 2026-12-25 from the benches
+and cells of commit 4fff3fa, on its extracted core (doc/datasheet_plots.py
+draws them), except the
 frequency-load plane, whose run is given in doc/frequency_load.rst, and the
 layout, drawn by doc/layout_png.py from the GDS that make layout writes.
 

@@ -311,9 +311,15 @@ E. ``make en-low`` on commit ea38470, before So's follower, its well's shifter
    fell to 0.86 V at ss_cold and 1.52 V at ff_hot, with t2 at 2.06 V and
    2.05 V, so So's cross-coupled pair had taken over. The largest junction
    forward bias lasting 5 ns was 0.27 V at ss_cold and 0.23 V at ff_hot, and
-   no device saw more than 4.0 V. The same run on the final core was started
-   and stopped unfinished, to leave the cores to CI, so it was not repeated
-   after those changes; the review of the later changes held en low for
-   160 us on their schematic, before the well's shifter moved to the rail,
-   and found t2 within 0.11 V of So's well.
+   no device saw more than 4.0 V. The review of the later changes held en
+   low for 160 us on their schematic, before the well's shifter moved to the
+   rail, and found t2 within 0.11 V of So's well.
+
+   The same ``make en-low`` was run again on 2026-12-25 on the extracted
+   cores of commit 8ac7165 and of commit 4fff3fa (So's well shifter at half
+   size). Both gave the same figures: the largest junction forward bias
+   lasting 5 ns was 0.257 V at ss_cold and 0.232 V at ff_hot, at an input
+   of the control logic, and no device saw more than 4.0 V. Those runs print
+   no rail or t2 levels, so the levels above are from the run on ea38470
+   only.
 
