@@ -63,3 +63,8 @@ carry rows and run in CI as well.
    * - taibs_muxsw (ron)
      - On-resistance with the gate rail at 3.84 V, vin 0 to VDD.
      - 279 ohm at most (vin = 0.62 V), spread 12.2 %
+
+taibs_cvsl_half, the half-size copy of taibs_cvsl that serves as So's well
+shifter, has no block bench of its own and was not run alone. It is
+simulated only inside the drawn core, by the core, regulation, start-up and
+stress benches, and its cell comment gives its reasons.

@@ -144,7 +144,7 @@ for the rows that are taken on the mismatch samples alone. The table is
 written by scripts/results_tables.tcl from the sign-off run named below.
 
 .. results: begin (scripts/results_tables.tcl)
-Figures from the CI command, bash .ci/run, on a clean clone of commit d28b561 on 2026-12-25 (SIGNOFF PASS on signoff/taibs.toml in 1575 s and SIGNOFF PASS on signoff/taibs_core.toml in 70 s, 1692 s in all on 8 cores).
+Figures from the CI command, bash .ci/run, on a clean clone of commit 9f6f223 on 2026-12-25 (SIGNOFF PASS on signoff/taibs.toml in 1899 s and SIGNOFF PASS on signoff/taibs_core.toml in 102 s, 2052 s in all on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -158,37 +158,37 @@ Figures from the CI command, bash .ci/run, on a clean clone of commit d28b561 on
      - View
    * - Output low limit, ripple included, 0 to 3 uA with 100 pF, with mismatch
      - at least 3.84 V
-     - 3.942
+     - 3.946
      - 
-     - 3.966
+     - 3.973
      - V
      - extracted core
    * - Output high limit, ripple included, 0 to 3 uA with 100 pF, with mismatch
      - at most 4.16 V
      - 3.969
      - 
-     - 4.028
+     - 4.029
      - V
      - extracted core
    * - Start-up from zero to 3.6 V into 100 pF and 3 uA
      - at most 25 us
-     - 3.984
-     - 5.683
-     - 10.79
+     - 3.975
+     - 5.592
+     - 10.49
      - us
      - extracted core
    * - Ripple in regulation, peak to peak
      - at most 100 mV
-     - 18.59
-     - 31.34
-     - 54.56
+     - 18.52
+     - 35.30
+     - 48.90
      - mV
      - extracted core
    * - Largest gate-source, gate-drain or drain-source voltage of any device
      - at most 5.5 V
-     - 4.248
-     - 4.596
-     - 4.836
+     - 4.267
+     - 4.595
+     - 4.833
      - V
      - extracted core
    * - Switch on-resistance, highest over 0 to VDD
@@ -207,16 +207,16 @@ Figures from the CI command, bash .ci/run, on a clean clone of commit d28b561 on
      - schematic
    * - Supply current in regulation at 3 uA load
      - at most 160 uA
-     - 27.37
-     - 27.37
-     - 27.37
+     - 28.81
+     - 28.81
+     - 28.81
      - uA
      - extracted core
    * - Model start-up time against the transistors, magnitude of the error
      - at most 15 %
-     - 2.881
-     - 3.481
-     - 3.481
+     - 2.995
+     - 3.854
+     - 3.854
      - %
      - model against extracted core
    * - THD of a full-scale sine sampled at 1 MS/s, model (stretch)
@@ -228,23 +228,23 @@ Figures from the CI command, bash .ci/run, on a clean clone of commit d28b561 on
      - model
    * - Output from a 1.5 V supply (stretch)
      - at least 3.8 V
-     - 3.771
+     - 3.827
      - 
-     - 3.771
+     - 3.827
      - V
      - extracted core
    * - Mean regulated output at the typical corner
      - 3.84 to 4.16 V
-     - 3.976
-     - 3.976
-     - 3.976
+     - 3.979
+     - 3.979
+     - 3.979
      - V
      - extracted core
    * - Mean regulated output at every corner
      - 3.84 to 4.16 V
      - 3.962
-     - 3.976
-     - 3.984
+     - 3.979
+     - 3.987
      - V
      - extracted core
    * - Failures of the self-checking logic bench around the model
@@ -312,37 +312,37 @@ Figures from the CI command, bash .ci/run, on a clean clone of commit d28b561 on
      - schematic
    * - Largest forward bias of any source or drain junction lasting 5 ns or longer, once VDD is in range, power-up and start-up included
      - at most 0.6 V
-     - 0.5480
-     - 0.5901
-     - 0.5901
+     - 0.5450
+     - 0.5450
+     - 0.5701
      - V
      - extracted core
    * - Largest source-gate voltage of S1, Sf, S12 or So while it must block, start-up and pumping included
      - at most 0.5 V
-     - 0.4536
-     - 0.4764
-     - 0.4764
+     - 0.4550
+     - 0.4772
+     - 0.4772
      - V
      - extracted
    * - t2 above the rail when So's gate first reaches 0.5 V below the rail, smallest over all packets
      - at least 0 V
-     - 0.3503
-     - 0.5984
-     - 0.6504
+     - 0.3501
+     - 0.5953
+     - 0.6773
      - V
      - extracted core
    * - t2 above the rail when So's gate first reaches 0.5 V below the rail, smallest over the packets of start-up
      - at least 0 V
-     - 0.3484
-     - 0.5716
-     - 0.7437
+     - 0.3459
+     - 0.5753
+     - 0.7337
      - V
      - extracted core
    * - Rail's peak after start-up, where the first skip comes one decision late
      - at most 4.16 V
-     - 3.974
+     - 3.978
      - 4.036
-     - 4.072
+     - 4.075
      - V
      - extracted core
    * - Largest on-resistance of the model's fitted Ron(Vin) table, model
@@ -354,16 +354,16 @@ Figures from the CI command, bash .ci/run, on a clean clone of commit d28b561 on
      - model
    * - Lowest rail while ready is high, start-up into regulation
      - at least 3.84 V
-     - 3.959
-     - 3.984
-     - 3.997
+     - 3.961
+     - 3.987
+     - 4.004
      - V
      - extracted core
    * - Pump core alone, start-up from zero to 3.6 V into 100 pF and 3 uA
      - at most 25 us
-     - 3.921
-     - 5.529
-     - 10.25
+     - 3.832
+     - 5.437
+     - 10.04
      - us
      - extracted
 
@@ -413,9 +413,9 @@ Parameters fitted in the same run.
      - 0.8179
      - mV
    * - Output capacitance of TAIBS on the rail
-     - 0.9335
-     - 0.8224
-     - 1.053
+     - 0.9280
+     - 0.8169
+     - 1.047
      - pF
    * - Divider resistance
      - 4.245
@@ -423,14 +423,14 @@ Parameters fitted in the same run.
      - 3.869
      - MOhm
    * - Open-circuit voltage at a 4.0 V rail
-     - 4.842
-     - 4.194
-     - 5.384
+     - 4.890
+     - 4.273
+     - 5.435
      - V
    * - Output resistance at a 4.0 V rail
-     - 35.25
-     - 37.98
-     - 31.81
+     - 35.41
+     - 39.80
+     - 32.05
      - kOhm
    * - Largest Ron of the switch table
      - 271.6

@@ -77,7 +77,7 @@ below the terminal it must block.
      - ws12
    * - So
      - t2 to vboost
-     - wso, to t2 from two delay points before So turns on to the end of
+     - wso, to t2 from four delay points before So turns on to the end of
        phase 1, and otherwise held by a thick cross-coupled pair and a native
        clamp from t2
      - vboost
@@ -108,6 +108,10 @@ So's shifter runs from the rail rather than from wso, because wso follows t2
 for a few ns before t2 has passed the rail, and So must still block the rail
 then. The well's own shifter runs from the rail too, so that the charge for
 its output at each phase 2 edge comes from the rail and not from the well.
+It is a half-size shifter (taibs_cvsl_half), since it drives only one
+selector gate and every cycle draws its crowbar charge from the rail; from a
+1.5 V supply, where the pump runs on every cycle, the full-size one held the
+output under 3.8 V (failure note So's well shifter drawing on the rail).
 Early in start-up t2 stays above the rail in phase 2 by less than the
 cross-coupled pair's threshold, so a diode-connected native device from t2
 holds wso within a threshold of t2. It only ever pulls the well up.

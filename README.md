@@ -40,29 +40,29 @@ doc/results/; doc/datasheet.rst gives the minimum, typical and maximum of
 each row.
 
 <!-- results: begin (scripts/results_tables.tcl) -->
-Figures from the CI command, bash .ci/run, on a clean clone of commit d28b561 on 2026-12-25 (SIGNOFF PASS on signoff/taibs.toml in 1575 s and SIGNOFF PASS on signoff/taibs_core.toml in 70 s, 1692 s in all on 8 cores).
+Figures from the CI command, bash .ci/run, on a clean clone of commit 9f6f223 on 2026-12-25 (SIGNOFF PASS on signoff/taibs.toml in 1899 s and SIGNOFF PASS on signoff/taibs_core.toml in 102 s, 2052 s in all on 8 cores).
 
 | Row | Limit | Worst | At | View |
 |---|---|---|---|---|
-| Output low limit, ripple included, 0 to 3 uA with 100 pF, with mismatch | at least 3.84 V | 3.942 V | ss_cold, sample 4 | extracted core |
-| Output high limit, ripple included, 0 to 3 uA with 100 pF, with mismatch | at most 4.16 V | 4.028 V | ff_hot, sample 5 | extracted core |
-| Start-up from zero to 3.6 V into 100 pF and 3 uA | at most 25 us | 10.79 us | ss_cold | extracted core |
-| Ripple in regulation, peak to peak | at most 100 mV | 54.56 mV | ff_hot | extracted core |
-| Largest gate-source, gate-drain or drain-source voltage of any device | at most 5.5 V | 4.836 V | ff_hot | extracted core |
+| Output low limit, ripple included, 0 to 3 uA with 100 pF, with mismatch | at least 3.84 V | 3.946 V | ss_cold, sample 4 | extracted core |
+| Output high limit, ripple included, 0 to 3 uA with 100 pF, with mismatch | at most 4.16 V | 4.029 V | ff_hot, sample 5 | extracted core |
+| Start-up from zero to 3.6 V into 100 pF and 3 uA | at most 25 us | 10.49 us | ss_cold | extracted core |
+| Ripple in regulation, peak to peak | at most 100 mV | 48.90 mV | ff_hot | extracted core |
+| Largest gate-source, gate-drain or drain-source voltage of any device | at most 5.5 V | 4.833 V | ff_hot | extracted core |
 | Switch on-resistance, highest over 0 to VDD | at most 500 ohm | 305.3 ohm | ff_hot | schematic |
 | Switch on-resistance spread, maximum minus minimum over 0 to VDD, as a share of the maximum | at most 50 % | 15.92 % | ss_cold | schematic |
-| Supply current in regulation at 3 uA load | at most 160 uA | 27.37 uA | tt | extracted core |
-| Model start-up time against the transistors, magnitude of the error | at most 15 % | 3.481 % | tt | model against extracted core |
+| Supply current in regulation at 3 uA load | at most 160 uA | 28.81 uA | tt | extracted core |
+| Model start-up time against the transistors, magnitude of the error | at most 15 % | 3.854 % | tt | model against extracted core |
 | THD of a full-scale sine sampled at 1 MS/s, model (stretch) | at most -70 dB | -99.03 dB | tt | model |
-| Output from a 1.5 V supply (stretch) | at least 3.8 V | 3.771 V, unmet | tt vdd=1.5 | extracted core |
-| Mean regulated output at the typical corner | 3.84 to 4.16 V | 3.976 V | tt | extracted core |
+| Output from a 1.5 V supply (stretch) | at least 3.8 V | 3.827 V | tt vdd=1.5 | extracted core |
+| Mean regulated output at the typical corner | 3.84 to 4.16 V | 3.979 V | tt | extracted core |
 | Mean regulated output at every corner | 3.84 to 4.16 V | 3.962 V | ss_cold | extracted core |
 | Failures of the self-checking logic bench around the model | at most 0 | 0 | tt | RTL |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | tt | RTL |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.8223 ns | tt | routed |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.1840 ns | tt | routed |
 | Routing violations after detailed routing | at most 0 | 0 | tt | routed |
-| Pump core alone, start-up from zero to 3.6 V into 100 pF and 3 uA | at most 25 us | 10.25 us | ss_cold | extracted |
+| Pump core alone, start-up from zero to 3.6 V into 100 pF and 3 uA | at most 25 us | 10.04 us | ss_cold | extracted |
 
 Rows of the project's own, from the same run:
 
@@ -72,19 +72,19 @@ Rows of the project's own, from the same run:
 | Dead time between the phases, shortest | at least 3 ns | 3.453 ns | ff_hot | schematic |
 | Dead time between the phases, longest | at most 8 ns | 7.588 ns | ss_cold | schematic |
 | Comparator kick at the divider tap | at most 2.5 mV | 2.191 mV | tt | schematic |
-| Largest forward bias of any source or drain junction lasting 5 ns or longer, once VDD is in range, power-up and start-up included | at most 0.6 V | 0.5901 V | tt | extracted core |
-| Largest source-gate voltage of S1, Sf, S12 or So while it must block, start-up and pumping included | at most 0.5 V | 0.4764 V | tt | extracted |
-| t2 above the rail when So's gate first reaches 0.5 V below the rail, smallest over all packets | at least 0 V | 0.3503 V | ss_cold | extracted core |
-| t2 above the rail when So's gate first reaches 0.5 V below the rail, smallest over the packets of start-up | at least 0 V | 0.3484 V | ss_cold | extracted core |
-| Rail's peak after start-up, where the first skip comes one decision late | at most 4.16 V | 4.072 V | ff_hot | extracted core |
+| Largest forward bias of any source or drain junction lasting 5 ns or longer, once VDD is in range, power-up and start-up included | at most 0.6 V | 0.5701 V | ss_cold | extracted core |
+| Largest source-gate voltage of S1, Sf, S12 or So while it must block, start-up and pumping included | at most 0.5 V | 0.4772 V | tt | extracted |
+| t2 above the rail when So's gate first reaches 0.5 V below the rail, smallest over all packets | at least 0 V | 0.3501 V | ss_cold | extracted core |
+| t2 above the rail when So's gate first reaches 0.5 V below the rail, smallest over the packets of start-up | at least 0 V | 0.3459 V | ss_cold | extracted core |
+| Rail's peak after start-up, where the first skip comes one decision late | at most 4.16 V | 4.075 V | ff_hot | extracted core |
 | Largest on-resistance of the model's fitted Ron(Vin) table, model | at most 500 ohm | 298.3 ohm | ff_hot | model |
-| Lowest rail while ready is high, start-up into regulation | at least 3.84 V | 3.959 V | ss_cold | extracted core |
+| Lowest rail while ready is high, start-up into regulation | at least 3.84 V | 3.961 V | ss_cold | extracted core |
 
 <!-- results: end -->
 
-Every row that gates is met. The stretch row for a 1.5 V supply is missed
-by 29 mV and stands in signoff/pending with its reason. The junction row
-holds with 10 mV to spare, at tt.
+Every row is met, the two stretch rows included, and signoff/pending holds
+no row. The closest margins are the junction row (30 mV, at ss_cold), the
+stretch row for a 1.5 V supply (27 mV) and the switch-blocking row (23 mV).
 
 ## Running it
 
