@@ -13,9 +13,10 @@ iload vboost 0 3u
 .csparam enable_level={vdd/2}
 .save v(vboost) v(en) v(ready) v(xtop.xcore.t2) v(xtop.xcore.gso)
 
-* Tighter relative tolerance: at the default, ngspice once moved the ready
-* flip-flop to its other state with none of its inputs moving.
-.options reltol=1e-4
+* Tighter relative tolerance: at the default of 1e-3, ngspice once moved the
+* ready flip-flop to its other state with none of its inputs moving. 3e-4
+* keeps the figures of 1e-4 within a few mV and runs a quarter faster.
+.options reltol=3e-4
 .tran 1n 26u
 
 .control
