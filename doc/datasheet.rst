@@ -144,7 +144,7 @@ for the rows that are taken on the mismatch samples alone. The table is
 written by scripts/results_tables.tcl from the sign-off run named below.
 
 .. results: begin (scripts/results_tables.tcl)
-Figures from the CI command, bash .ci/run, on a clean clone of commit 9f6f223 on 2026-12-25 (SIGNOFF PASS on signoff/taibs.toml in 1899 s and SIGNOFF PASS on signoff/taibs_core.toml in 102 s, 2052 s in all on 8 cores).
+Figures from the CI command, bash .ci/run, on a clean clone of commit 8543fc4 on 2026-12-25 (SIGNOFF PASS on signoff/taibs.toml in 1508 s and SIGNOFF PASS on signoff/taibs_core.toml in 99 s, 1665 s in all on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +173,7 @@ Figures from the CI command, bash .ci/run, on a clean clone of commit 9f6f223 on
    * - Start-up from zero to 3.6 V into 100 pF and 3 uA
      - at most 25 us
      - 3.975
-     - 5.592
+     - 5.594
      - 10.49
      - us
      - extracted core
@@ -333,16 +333,16 @@ Figures from the CI command, bash .ci/run, on a clean clone of commit 9f6f223 on
      - extracted core
    * - t2 above the rail when So's gate first reaches 0.5 V below the rail, smallest over the packets of start-up
      - at least 0 V
-     - 0.3459
-     - 0.5753
-     - 0.7337
+     - 0.3452
+     - 0.5762
+     - 0.7367
      - V
      - extracted core
    * - Rail's peak after start-up, where the first skip comes one decision late
      - at most 4.16 V
-     - 3.978
-     - 4.036
-     - 4.075
+     - 3.980
+     - 4.035
+     - 4.074
      - V
      - extracted core
    * - Largest on-resistance of the model's fitted Ron(Vin) table, model
@@ -354,9 +354,9 @@ Figures from the CI command, bash .ci/run, on a clean clone of commit 9f6f223 on
      - model
    * - Lowest rail while ready is high, start-up into regulation
      - at least 3.84 V
-     - 3.961
-     - 3.987
-     - 4.004
+     - 3.960
+     - 3.990
+     - 4.008
      - V
      - extracted core
    * - Pump core alone, start-up from zero to 3.6 V into 100 pF and 3 uA

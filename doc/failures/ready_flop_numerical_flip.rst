@@ -21,7 +21,9 @@ in the CI run of 9f6f223, 2052 s in all), reltol went to 3e-4. On the
 extracted core of commit 4fff3fa, start-up runs side by side on one machine
 took 906 s at 3e-4 against more than 1060 s at 1e-4 at ss_cold, 461 s
 against more than 550 s at tt (both 1e-4 runs were stopped unfinished) and
-303 s against 403 s at ff_hot. The figures moved by at most 3.3 mV (ready
-rail at ff_hot, 4.0078 V against 4.0044 V), and ready stayed low until the
-rail was in regulation at all three corners. The 7580568 core, on which the
+303 s against 403 s at ff_hot. Against the figures at 1e-4 (the CI run of
+9f6f223 at tt and ss_cold, the run beside it at ff_hot) the voltages moved
+by at most 3.3 mV (ready rail at ff_hot, 4.0078 V against 4.0044 V) and the
+start-up time by at most 2 ns, and ready stayed low until the rail was in
+regulation at all three corners. The 7580568 core, on which the
 flip was seen, was not run at 3e-4.

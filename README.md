@@ -40,7 +40,7 @@ doc/results/; doc/datasheet.rst gives the minimum, typical and maximum of
 each row.
 
 <!-- results: begin (scripts/results_tables.tcl) -->
-Figures from the CI command, bash .ci/run, on a clean clone of commit 9f6f223 on 2026-12-25 (SIGNOFF PASS on signoff/taibs.toml in 1899 s and SIGNOFF PASS on signoff/taibs_core.toml in 102 s, 2052 s in all on 8 cores).
+Figures from the CI command, bash .ci/run, on a clean clone of commit 8543fc4 on 2026-12-25 (SIGNOFF PASS on signoff/taibs.toml in 1508 s and SIGNOFF PASS on signoff/taibs_core.toml in 99 s, 1665 s in all on 8 cores).
 
 | Row | Limit | Worst | At | View |
 |---|---|---|---|---|
@@ -75,10 +75,10 @@ Rows of the project's own, from the same run:
 | Largest forward bias of any source or drain junction lasting 5 ns or longer, once VDD is in range, power-up and start-up included | at most 0.6 V | 0.5701 V | ss_cold | extracted core |
 | Largest source-gate voltage of S1, Sf, S12 or So while it must block, start-up and pumping included | at most 0.5 V | 0.4772 V | tt | extracted |
 | t2 above the rail when So's gate first reaches 0.5 V below the rail, smallest over all packets | at least 0 V | 0.3501 V | ss_cold | extracted core |
-| t2 above the rail when So's gate first reaches 0.5 V below the rail, smallest over the packets of start-up | at least 0 V | 0.3459 V | ss_cold | extracted core |
-| Rail's peak after start-up, where the first skip comes one decision late | at most 4.16 V | 4.075 V | ff_hot | extracted core |
+| t2 above the rail when So's gate first reaches 0.5 V below the rail, smallest over the packets of start-up | at least 0 V | 0.3452 V | ss_cold | extracted core |
+| Rail's peak after start-up, where the first skip comes one decision late | at most 4.16 V | 4.074 V | ff_hot | extracted core |
 | Largest on-resistance of the model's fitted Ron(Vin) table, model | at most 500 ohm | 298.3 ohm | ff_hot | model |
-| Lowest rail while ready is high, start-up into regulation | at least 3.84 V | 3.961 V | ss_cold | extracted core |
+| Lowest rail while ready is high, start-up into regulation | at least 3.84 V | 3.960 V | ss_cold | extracted core |
 
 <!-- results: end -->
 
