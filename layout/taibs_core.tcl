@@ -215,12 +215,14 @@ proc edge {geometry side} {
 proc height {geometry} { return [expr {[edge $geometry top] - [edge $geometry bottom]}] }
 proc width {geometry} { return [expr {[edge $geometry right] - [edge $geometry left]}] }
 
-# metal1 from a source strip sideways to a ring side with its own contacts
+# metal1 from a source strip sideways to a ring side with its own contacts;
+# returns the bottom and the middle of the bar
 proc tie {device i x {span 0.5}} {
     lassign [strip $device $i] xs y1 y2
     set y [expr {($y1 + $y2) / 2.0}]
     set h [expr {min($span, ($y2 - $y1) / 2.0)}]
     rect metal1 $xs [expr {$y - $h}] $x [expr {$y + $h}]
+    return [list [expr {$y - $h}] $y]
 }
 
 # ---- logic row ----
@@ -434,9 +436,6 @@ array set group {
     input   {topc 0 botc 1 viagl 100 viagr 100}
     cascode {topc 1 botc 1}
     load    {topc 1 botc 1 viagt 100}
-    inputh   {topc 0 botc 1 viagl 100 viagr 100}
-    cascodeh {topc 1 botc 1}
-    loadh    {topc 1 botc 1 viagt 100}
     selecta {topc 1 botc 1 viagt 100}
     selectb {topc 1 botc 1 viagt 100}
     maxa    {topc 0 botc 1 viagt 100}
@@ -447,6 +446,10 @@ array set group {
 
 proc group_outline {y0} {
     global group size
+    # a half-size shifter's rows are drawn with the full-size rows' options
+    foreach row {input cascode load} {
+        set group(${row}h) $group($row)
+    }
     foreach {key type name} {
         input nfet_01v8 cvsl_n  cascode nfet_g5v0d10v5 cvsl_c  load pfet_g5v0d10v5 cvsl_p
         inputh nfet_01v8 cvsl_nh  cascodeh nfet_g5v0d10v5 cvsl_ch  loadh pfet_g5v0d10v5 cvsl_ph
@@ -526,16 +529,15 @@ proc shifter {name slot x0 y0 in inb out outb {size ""}} {
     set p2 [group_place ${name}_mp2 ${slot}2 load$size $x0 $y0]
 
     # sources to the rings, and the rings down to vss in the channel
-    tie $n1 0 [edge $n1 left]
-    tie $n2 1 [edge $n2 right]
-    foreach n [list $n1 $n2] side {left right} i {0 1} {
+    set ties [list [tie $n1 0 [edge $n1 left]] [tie $n2 1 [edge $n2 right]]]
+    foreach n [list $n1 $n2] side {left right} bar $ties {
         set x [edge $n $side]
         set y [expr {[lindex [strip $n 0] 1] + 0.3}]
         via1 $x $y
         # on a half-size input the tie comes down near the via: join them
-        lassign [strip $n $i] xs y1 y2
-        if {($y1 + $y2) / 2.0 - 0.5 - ($y + 0.16) < 0.14} {
-            rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {($y1 + $y2) / 2.0}]
+        lassign $bar bottom middle
+        if {$bottom - ($y + 0.16) < 0.14} {
+            rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $middle
         }
         vwire metal2 $x $y $y0 0.2
         group_pin vss $x
