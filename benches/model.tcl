@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Model bench: fits the real-number model at one corner and times its start-up against the transistors'
+# Model bench: fits the real-number model at one corner and times its start-up and its restart after en was low against the transistors' start-up
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts shared.tcl]
@@ -427,12 +427,23 @@ proc model::main {} {
         error "transistor start-up: t_start_us is $transistor_start"
     }
 
+    # Restart after en was low for 1.5 us in regulation, model against the
+    # transistors' start-up from zero: the clamp empties the chip's rail, so it
+    # restarts as from power-up.
+    set restart_text [simulate $corner taibs_restart_tb [list +params=$parameters \
+        +vdd=[dict get $corner vdd] +vref=[dict get $corner vref] +fclk=[dict get $corner fclk]]]
+    set model_restart [value $restart_text t_restart_us "model restart"]
+    set rail_min [value $restart_text rail_min_en_low "model restart"]
+
     # Figures
     set threshold [expr {([dict get $corner vref] + $offset) / [dict get $fit ratio]}]
     puts "# model at $name against the extracted transistors"
     puts [format "startup_error_pct = %.3f" [expr {100.0 * abs($model_start - $transistor_start) / $transistor_start}]]
     puts [format "t_start_model_us = %.4f" $model_start]
     puts [format "t_start_transistors_us = %.4f" $transistor_start]
+    puts [format "restart_error_pct = %.3f" [expr {100.0 * abs($model_restart - $transistor_start) / $transistor_start}]]
+    puts [format "t_restart_model_us = %.4f" $model_restart]
+    puts [format "rail_min_en_low_v = %.4f" $rail_min]
     puts "# model fit at $name, Voc and Rout at the threshold"
     puts [format "voc_v = %.4f" [interpolate $pump 1 $threshold]]
     puts [format "rout_kohm = %.3f" [expr {1e-3 * [interpolate $pump 2 $threshold]}]]
