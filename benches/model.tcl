@@ -10,6 +10,7 @@ namespace eval model {
     variable settle_periods 3
     variable average_periods 4
     variable ron_step 0.02
+    variable clamp_step 0.1
 }
 
 # corner settings
@@ -290,6 +291,46 @@ proc model::comparator_fit {corner text} {
     return [list $delay $offset]
 }
 
+# rail clamp, on: its current against the rail from 0 to 4.4 V
+proc model::clamp_lines {corner} {
+    variable clamp_step
+    set lines [deck_start $corner "rail clamp current"]
+    lappend lines "vsupply vdd 0 {vdd}" "vidle idle 0 0" "vhold vboost 0 0" \
+        "xclamp vboost idle idle idle vdd 0 taibs_railclamp" \
+        ".dc vhold 0 4.4 $clamp_step" "" ".control" "save i(vhold) vboost" "run" \
+        "let k = 0" \
+        "while k < length(v(vboost))" \
+        "  let level = v(vboost)\[k\]" "  let current = -i(vhold)\[k\]" \
+        "  echo \"clamp = \$&level \$&current\"" \
+        "  let k = k + 1" \
+        "end" "rusage all" ".endc" ".end"
+    return $lines
+}
+
+# The clamp's current never falls as the rail rises, so that the model's
+# segments stay monotonic; its tail at 0 V, below a picoampere, is taken as 0.
+proc model::clamp_table {text} {
+    variable clamp_step
+    set table {}
+    foreach {- level current} [regexp -all -inline -line {^clamp = (\S+) (\S+)\s*$} $text] {
+        if {![string is double -strict $level] || ![string is double -strict $current]} {
+            error "clamp: unreadable row $level $current"
+        }
+        if {abs($current) < 1e-12} {
+            set current 0.0
+        }
+        if {[llength $table] && $current < [lindex $table end 1]} {
+            error "clamp: the current falls from [lindex $table end 1] A to $current A at $level V"
+        }
+        lappend table [list $level $current]
+    }
+    set expected [expr {int(round(4.4 / $clamp_step)) + 1}]
+    if {[llength $table] < $expected - 1 || [llength $table] > $expected + 1} {
+        error "clamp: [llength $table] rows, not about $expected"
+    }
+    return $table
+}
+
 # mux switch Ron against its input, gate on the regulated rail
 proc model::ron_lines {corner} {
     variable ron_step
@@ -363,6 +404,11 @@ proc model::write_parameters {corner path fit} {
             lappend lines [format "pump %.4f %.5f %.1f" {*}$row]
         }
     }
+    if {[dict exists $fit clamp]} {
+        foreach row [dict get $fit clamp] {
+            lappend lines [format "clamp %.4f %.6g" {*}$row]
+        }
+    }
     foreach row [dict get $fit ron] {
         lappend lines [format "ron %.4f %.3f" {*}$row]
     }
@@ -398,6 +444,7 @@ proc model::main {} {
         set rail_text [run $corner rail [rail_lines $corner]]
         set comparator_text [run $corner comparator [comparator_lines $corner]]
         set ron_text [run $corner ron [ron_lines $corner]]
+        set clamp_text [run $corner clamp [clamp_lines $corner]]
     } message]} {
         abandon $corner startup
         error $message
@@ -409,7 +456,8 @@ proc model::main {} {
     lassign [comparator_fit $corner $comparator_text] delay offset
     set fit [dict create pump $pump delay $delay offset $offset \
         ratio [value $divider_text ratio divider] rdivider [value $divider_text rdivider divider] \
-        cout [value $rail_text cout rail] ron [ron_table $corner $ron_text]]
+        cout [value $rail_text cout rail] ron [ron_table $corner $ron_text] \
+        clamp [clamp_table $clamp_text]]
     foreach key {ratio rdivider cout} {
         if {[dict get $fit $key] <= 0} {
             error "$key is not positive: [dict get $fit $key]"
@@ -451,6 +499,9 @@ proc model::main {} {
     puts [format "comparator_delay_ns = %.3f" [expr {1e9 * $delay}]]
     puts [format "comparator_offset_mv = %.3f" [expr {1e3 * $offset}]]
     puts [format "cout_pf = %.3f" [expr {1e12 * [dict get $fit cout]}]]
+    puts "# rail clamp at $name, at a 4.0 V rail and 0.1 V above ground"
+    puts [format "clamp_current_ma = %.4f" [expr {1e3 * [interpolate [dict get $fit clamp] 1 4.0]}]]
+    puts [format "clamp_ron_ohm = %.1f" [expr {0.1 / [interpolate [dict get $fit clamp] 1 0.1]}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

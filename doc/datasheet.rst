@@ -435,14 +435,22 @@ Model
 
 model/ holds a timed real-number SystemVerilog model of taibs_top for chip
 simulation. Its parameters are fitted at each corner by the model bench from
-block simulations of that corner, and its start-up is compared with the
-transistors' in the same run. The pump is an open-circuit voltage and an
+block simulations of that corner, and its start-up, and its restart after
+en was low for 1.5 us in regulation, are compared with the transistors'
+start-up from zero in the same run. The pump is an open-circuit voltage and an
 output resistance, both tables against the rail, fitted by holding the
 extracted core's rail at 0.5 to 4.0 V. The skip threshold is the reference
 over the divider's ratio, with the comparator's offset, and every falling
 clock edge gives one decision after the comparator's delay and at most one
-packet. The mux switch is a Ron(Vin) table, fitted with its gate at the
-threshold, sampling onto its 2 pF hold capacitor. Every figure the model
+packet. While en or rst_n is low, or the model's missing-clock detector
+finds the clock stopped, the rail clamp is on, as taibs_railclamp is on the
+chip: the rail is emptied through the clamp's current against the rail, a
+table fitted by sweeping the rail across the clamp from 0 to 4.4 V with its
+gate on, and taken exactly segment by segment together with the divider and
+the load. A rail left in regulation is so emptied while en is low, and the
+model restarts from it as the chip does, as from power-up. The mux switch is
+a Ron(Vin) table, fitted with its gate at the threshold, sampling onto its
+2 pF hold capacitor. Every figure the model
 makes is a model figure: the thd row, for example, covers only the tracking
 error that Ron(Vin) leaves on the hold capacitor, not charge injection or the
 hold capacitor's own nonlinearity.

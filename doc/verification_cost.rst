@@ -227,3 +227,11 @@ figure of the three attempts. The means left are the ones that the
 comparison rule turned down: device bypass and KLU in the regulation and
 startup benches (run 2 moved 9 figures, all of them single-decision figures
 of the regulation and start-up rails), or a controller with fewer devices.
+
+The model's rail clamp
+----------------------
+
+The model bench's fit of the rail clamp adds one DC sweep of the clamp alone
+at each corner, 0.008 CPU-seconds of analysis at tt (make bench BENCH=model
+CORNER=tt on the commit that added it), and the restart case is one more
+Icarus run of the model, which is not an ngspice run and not in the count.

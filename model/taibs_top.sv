@@ -5,7 +5,9 @@
 // fitted per corner, and the rail is stepped exactly at every clock edge. The
 // comparator decides at each falling clk edge after its delay, and the RTL clock
 // gate lets the next period pump or skip, one packet a decision. A behavioural
-// missing-clock detector drives the controller's lost input.
+// missing-clock detector drives the controller's lost input. While en or rst_n
+// is low or lost is high, the rail clamp empties the rail through its fitted
+// current table, as taibs_railclamp does on the chip.
 module taibs_top #(
     parameter real CLOAD = 100e-12,
     parameter real ILOAD = 0.0,
@@ -36,6 +38,9 @@ module taibs_top #(
     real pump_voc[ROWS];
     real pump_resistance[ROWS];
     int pump_rows = 2;
+    real clamp_level[ROWS];
+    real clamp_current[ROWS];
+    int clamp_rows = 3;
 
     real iload = ILOAD;
 
@@ -46,6 +51,14 @@ module taibs_top #(
         pump_level[1] = 4.0;
         pump_voc[1] = 5.25;
         pump_resistance[1] = 40e3;
+        // the clamp, a 4/0.5 thick-oxide NMOS with its gate at VDD: about
+        // 0.4 mA once the rail is above its 0.5 V saturation voltage
+        clamp_level[0] = 0.0;
+        clamp_current[0] = 0.0;
+        clamp_level[1] = 0.5;
+        clamp_current[1] = 0.4e-3;
+        clamp_level[2] = 4.0;
+        clamp_current[2] = 0.4e-3;
         read_parameters();
     end
 
@@ -53,13 +66,15 @@ module taibs_top #(
     task automatic read_parameters;
         string path, line, key;
         int file;
-        real level, voc, resistance;
+        real level, voc, resistance, current;
+        int clamp_read;
         if (!$value$plusargs("params=%s", path))
             return;
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "taibs_top: cannot open %s", path);
         pump_rows = 0;
+        clamp_read = 0;
         while ($fgets(line, file)) begin
             if ($sscanf(line, "%s", key) != 1 || key.substr(0, 0) == "#")
                 continue;
@@ -82,12 +97,23 @@ module taibs_top #(
                 pump_voc[pump_rows] = voc;
                 pump_resistance[pump_rows] = resistance;
                 pump_rows++;
+            end else if (key == "clamp") begin
+                if ($sscanf(line, "%s %f %f", key, level, current) != 3 || clamp_read == ROWS
+                        || (clamp_read > 0 && (level <= clamp_level[clamp_read - 1]
+                                               || current < clamp_current[clamp_read - 1])))
+                    $fatal(1, "taibs_top: bad clamp row in %s: %s", path, line);
+                clamp_level[clamp_read] = level;
+                clamp_current[clamp_read] = current;
+                clamp_read++;
             end else if (key != "ron")
                 $fatal(1, "taibs_top: unknown parameter %s in %s", key, path);
         end
         $fclose(file);
         if (pump_rows < 2)
             $fatal(1, "taibs_top: %s has fewer than two pump rows", path);
+        if (clamp_read < 2)
+            $fatal(1, "taibs_top: %s has fewer than two clamp rows", path);
+        clamp_rows = clamp_read;
     endtask
 
     // pump tables against the rail
@@ -109,6 +135,7 @@ module taibs_top #(
 
     // rail
     logic gclk;
+    logic clamping;
     logic below = 1'b1;
     real rail = 0.0;
     real last_time = 0.0;
@@ -116,13 +143,60 @@ module taibs_top #(
     real high_time = 1.0;
     real pump_end = 0.0;
     bit delivering = 1'b0;
+    bit clamped = 1'b1;
 
     initial vboost = 0.0;
 
-    // The open-circuit voltage is scaled with the supply from the one it was
-    // fitted at, and the switches block once the rail is above it.
-    task automatic settle(input real step, input bit pumping);
-        real voc, resistance, conductance, source, target;
+    // clamp table against the rail
+    // Rows are in rising rail order with the current never falling, and the
+    // ends hold flat beyond the table. Segment i runs from row i - 1 to row i;
+    // segment 0 lies below the table and segment clamp_rows above it. The
+    // segment taken at a row is the one that the rail moves into.
+    function automatic int clamp_segment(input real v, input bit falling);
+        int i;
+        for (i = 0; i < clamp_rows; i++)
+            if (falling ? v <= clamp_level[i] : v < clamp_level[i])
+                return i;
+        return clamp_rows;
+    endfunction
+
+    // the segment's current as a + b V: its slope b and its intercept a
+    function automatic real clamp_slope(input int i);
+        if (i == 0 || i == clamp_rows)
+            return 0.0;
+        return (clamp_current[i] - clamp_current[i - 1]) / (clamp_level[i] - clamp_level[i - 1]);
+    endfunction
+
+    function automatic real clamp_intercept(input int i);
+        if (i == 0)
+            return clamp_current[0];
+        if (i == clamp_rows)
+            return clamp_current[clamp_rows - 1];
+        return clamp_current[i - 1] - clamp_slope(i) * clamp_level[i - 1];
+    endfunction
+
+    function automatic real clamp_at(input real v);
+        int i;
+        i = clamp_segment(v, 1'b1);
+        return clamp_intercept(i) + clamp_slope(i) * v;
+    endfunction
+
+    // The rail obeys
+    //     (CLOAD + cout) dV/dt = S - G V - Iclamp(V)
+    // where G V - S is the current of the divider, the load and, while it
+    // delivers, the pump, and Iclamp(V) = a + b V on each segment of the clamp
+    // table while the clamp is on. On a segment that is linear, with
+    //     V(t) = Vt + (V0 - Vt) exp(-t (G + b) / (CLOAD + cout)),
+    //     Vt = (S - a) / (G + b),
+    // so a step is taken exactly, segment by segment, and split at each row
+    // that the rail crosses. The open-circuit voltage is scaled with the
+    // supply from the one it was fitted at, and the switches block once the
+    // rail is above it; the clamp's table stands as fitted, at the fit's
+    // supply.
+    task automatic settle(input real step, input bit pumping, input bit clamp_on);
+        real voc, resistance, conductance, source, target, tau, left, through;
+        real low, high, slope, intercept, boundary, net;
+        int segment, segments;
         conductance = 1.0 / rdivider;
         source = -iload;
         if (pumping) begin
@@ -135,8 +209,40 @@ module taibs_top #(
                 source += 2.0 * voc / resistance;
             end
         end
-        target = source / conductance;
-        rail = target + (rail - target) * $exp(-step * conductance / (CLOAD + cout));
+        left = step;
+        segments = 0;
+        while (left > 0.0) begin
+            low = -1e9;
+            high = 1e9;
+            slope = 0.0;
+            intercept = 0.0;
+            if (clamp_on) begin
+                net = source - conductance * rail - clamp_at(rail);
+                if (rail <= 0.0 && net <= 0.0)
+                    break;
+                segment = clamp_segment(rail, net < 0.0);
+                low = segment == 0 ? -1e9 : clamp_level[segment - 1];
+                high = segment == clamp_rows ? 1e9 : clamp_level[segment];
+                slope = clamp_slope(segment);
+                intercept = clamp_intercept(segment);
+            end
+            target = (source - intercept) / (conductance + slope);
+            tau = (CLOAD + cout) / (conductance + slope);
+            boundary = target < rail ? low : high;
+            if ((target < rail && target < boundary) || (target > rail && target > boundary)) begin
+                through = tau * $ln((rail - target) / (boundary - target));
+                if (through < left) begin
+                    rail = boundary;
+                    left -= through;
+                    segments++;
+                    if (segments > 4 * ROWS)
+                        $fatal(1, "taibs_top: the rail crossed more than %0d clamp rows in one step", 4 * ROWS);
+                    continue;
+                end
+            end
+            rail = target + (rail - target) * $exp(-left / tau);
+            left = 0.0;
+        end
         if (rail < 0.0)
             rail = 0.0;
         vboost = rail;
@@ -152,14 +258,15 @@ module taibs_top #(
             if (delivering && pump_end > last_time)
                 on = (pump_end < now ? pump_end : now) - last_time;
             if (on > 0.0)
-                settle(on, 1'b1);
+                settle(on, 1'b1, clamped);
             if (now - last_time > on)
-                settle(now - last_time - on, 1'b0);
+                settle(now - last_time - on, 1'b0, clamped);
         end
         if (gclk === 1'b1 && !delivering)
             pump_end = now + high_time;
         last_time = now;
         delivering = (gclk === 1'b1);
+        clamped = clamping;
     endtask
 
     // A bench changes the load through this task, so that the rail is
@@ -212,6 +319,24 @@ module taibs_top #(
         last_edge = $realtime;
         lost <= #1 1'b0;
         watch_clock();
+    end
+
+    // rail clamp
+    // On while en or rst_n is low or lost is high, as taibs_railclamp's gate.
+    // With the clock stopped nothing else brings the rail up to date, so it
+    // is stepped every CLAMP_STEP_NS until it is below CLAMP_EMPTY; each step
+    // is exact, so the steps only set how often vboost is shown.
+    localparam real CLAMP_STEP_NS = 10.0;
+    localparam real CLAMP_EMPTY = 1e-3;
+
+    assign clamping = !(en === 1'b1 && rst_n === 1'b1 && lost !== 1'b1);
+
+    always @(clamping)
+        advance();
+
+    always begin
+        wait (clamping && rail > CLAMP_EMPTY);
+        #(CLAMP_STEP_NS) advance();
     end
 
     // clock gate and ready flag

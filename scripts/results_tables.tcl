@@ -108,7 +108,7 @@ proc view_of {config figure} {
         regulation - startup - stress - clockstop - overload {return "extracted core"}
         core {return "extracted"}
         model {
-            if {$figure eq "model.startup_error_pct"} {
+            if {$figure in {model.startup_error_pct model.restart_error_pct}} {
                 return "model against extracted core"
             }
             return "model"
@@ -242,6 +242,8 @@ proc model_table {} {
         voc "Open-circuit voltage at a 4.0 V rail" V
         rout "Output resistance at a 4.0 V rail" kOhm
         ron "Largest Ron of the switch table" ohm
+        clamp "Rail clamp's current at a 4.0 V rail" mA
+        clamp_ron "Rail clamp's resistance at 0.1 V" ohm
     }
     set columns {}
     foreach corner $corners {
@@ -261,6 +263,13 @@ proc model_table {} {
                     }
                 }
                 ron {set ron [expr {max($ron, $second)}]}
+                clamp {
+                    if {abs($first - 4.0) < 1e-6} {
+                        dict set values clamp [expr {$second * 1e3}]
+                    } elseif {abs($first - 0.1) < 1e-6 && $second > 0} {
+                        dict set values clamp_ron [expr {0.1 / $second}]
+                    }
+                }
                 delay {dict set values delay [expr {$first * 1e9}]}
                 offset {dict set values offset [expr {$first * 1e3}]}
                 cout {dict set values cout [expr {$first * 1e12}]}
