@@ -163,7 +163,7 @@ for the rows that are taken on the mismatch samples alone. The table is
 written by scripts/results_tables.tcl from the sign-off run named below.
 
 .. results: begin (scripts/results_tables.tcl)
-Figures from the CI command, bash .ci/run, on a clean clone of commit 423592b on 2026-12-25 with an empty HOME (SIGNOFF PASS on signoff/taibs.toml in 2850 s and SIGNOFF PASS on signoff/taibs_core.toml in 48 s, 50.4 minutes in all with the sign-off on 4 of 8 cores, 10,902 ngspice CPU-seconds).
+Figures from the CI command, bash .ci/run, on a clean clone of commit 93777cb on 2026-12-26 with an empty HOME (SIGNOFF PASS on signoff/taibs.toml in 3289 s and SIGNOFF PASS on signoff/taibs_core.toml in 61 s, 58.1 minutes in all with the sign-off on 4 of 8 cores, 13,011 ngspice CPU-seconds).
 
 .. list-table::
    :header-rows: 1
@@ -371,6 +371,13 @@ Figures from the CI command, bash .ci/run, on a clean clone of commit 423592b on
      - 4.075
      - V
      - extracted core
+   * - Model restart time after en was low for 1.5 us in regulation, against the transistors' start-up from zero, magnitude of the error
+     - at most 15 %
+     - 2.997
+     - 3.851
+     - 3.851
+     - %
+     - model against extracted core
    * - Largest on-resistance of the model's fitted Ron(Vin) table, model
      - at most 500 ohm
      - 298.3
@@ -505,6 +512,16 @@ Parameters fitted in the same run.
      - 271.6
      - 236.4
      - 298.3
+     - ohm
+   * - Rail clamp's current at a 4.0 V rail
+     - 0.4658
+     - 0.3387
+     - 0.5812
+     - mA
+   * - Rail clamp's resistance at 0.1 V
+     - 1081
+     - 1168
+     - 1038
      - ohm
 
 .. model: end

@@ -280,9 +280,8 @@ Review of the signed-off design
 
 The signed-off design was read again as at a design review, with robustness
 runs outside the project's benches on the extracted core, and nine faults
-came out (B1 to B9). B2 and B3 concern the model, whose skip mode is still
-to come; B10, in the model too, came out later from its restart after en.
-The table gives the fix and the row or run that now covers each.
+came out (B1 to B9). B2 and B3 concern the model, whose work is still to
+come. The table gives the fix and the row or run that now covers each.
 
 .. list-table::
    :header-rows: 1
@@ -317,8 +316,9 @@ The table gives the fix and the row or run that now covers each.
      - minor
      - Partly open. The model's missing-clock detector clears ready and turns
        its rail clamp on, which empties the rail. Still open: the detector
-       trips after a fixed 1 us, not the detector's fitted time, and the rail
-       that the model shows is not brought up to date before then.
+       trips after its LOST_NS, 1 us unless set, not a time fitted per corner
+       (taibs_clkwatch trips in 0.33 to 0.68 us), and the rail that the
+       model shows is not brought up to date before then.
      - to come, the model's bench with the clock stopped
    * - B4
      - CI does not fit a 2-core machine: 375 CPU-minutes for one make test.
@@ -368,12 +368,6 @@ The table gives the fix and the row or run that now covers each.
      - The stress bench integrates every source and drain junction's forward
        current over each clock period and prints the largest charge.
      - row junction_charge at every corner; Tcl cases with a known charge
-   * - B10
-     - The model had no rail clamp: after en was low its rail stayed near
-       4 V, so it restarted at once.
-     - breaks model use
-     - A clamp table fitted per corner empties the model's rail.
-     - row model_restart at every corner
 
 Review of the ready and idle-rail scheme
 ---------------------------------------

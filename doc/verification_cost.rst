@@ -233,5 +233,14 @@ The model's rail clamp
 
 The model bench's fit of the rail clamp adds one DC sweep of the clamp alone
 at each corner, 0.008 CPU-seconds of analysis at tt (make bench BENCH=model
-CORNER=tt on the commit that added it), and the restart case is one more
+CORNER=tt with the change that added it), and the restart case is one more
 Icarus run of the model, which is not an ngspice run and not in the count.
+
+The CI run of that change (bash .ci/run on a clean clone of commit 93777cb,
+2026-12-26) took 13,011 CPU-seconds and 58.1 minutes, its longest run the
+start-up at ss_cold with 1,805 s. Every run that it shares with the CI run
+of 423592b took the same accepted and rejected time points and the same
+iterations a point (all 68 of them), and from 23 % fewer to 56 % more
+CPU-seconds a run, 19 % more in all (the start-up at ss_cold 116,494
+accepted points in both, 1,304 s then and 1,805 s now), so the rise is this
+machine running slower during that run, not more simulation.

@@ -21,3 +21,7 @@ low or lost is high, exactly segment by segment, and steps the rail every
 same bench run at tt then gave a restart of 5.456 us, the model's own
 start-up time, 3.85 % from the transistors', with the rail at 0 V when en
 rose; the model's start-up from power-up was unchanged.
+
+In the CI run of commit 93777cb (bash .ci/run on a clean clone, 2026-12-26)
+the row model_restart read 3.851, 3.843 and 2.997 % at tt, ss_cold and
+ff_hot, and model_startup was as before.

@@ -44,7 +44,7 @@ doc/results/; doc/datasheet.rst gives the minimum, typical and maximum of
 each row.
 
 <!-- results: begin (scripts/results_tables.tcl) -->
-Figures from the CI command, bash .ci/run, on a clean clone of commit 423592b on 2026-12-25 with an empty HOME (SIGNOFF PASS on signoff/taibs.toml in 2850 s and SIGNOFF PASS on signoff/taibs_core.toml in 48 s, 50.4 minutes in all with the sign-off on 4 of 8 cores, 10,902 ngspice CPU-seconds).
+Figures from the CI command, bash .ci/run, on a clean clone of commit 93777cb on 2026-12-26 with an empty HOME (SIGNOFF PASS on signoff/taibs.toml in 3289 s and SIGNOFF PASS on signoff/taibs_core.toml in 61 s, 58.1 minutes in all with the sign-off on 4 of 8 cores, 13,011 ngspice CPU-seconds).
 
 | Row | Limit | Worst | At | View |
 |---|---|---|---|---|
@@ -82,6 +82,7 @@ Rows of the project's own, from the same run:
 | t2 above the rail when So's gate first reaches 0.5 V below the rail, smallest over all packets | at least 0 V | 0.3501 V | ss_cold | extracted core |
 | t2 above the rail when So's gate first reaches 0.5 V below the rail, smallest over the packets of start-up | at least 0 V | 0.3450 V | ss_cold | extracted core |
 | Rail's peak after start-up, where the first skip comes one decision late | at most 4.16 V | 4.075 V | ff_hot | extracted core |
+| Model restart time after en was low for 1.5 us in regulation, against the transistors' start-up from zero, magnitude of the error | at most 15 % | 3.851 % | tt | model against extracted core |
 | Largest on-resistance of the model's fitted Ron(Vin) table, model | at most 500 ohm | 298.3 ohm | ff_hot | model |
 | Lowest rail while ready is high, start-up into regulation | at least 3.84 V | 3.960 V | ss_cold | extracted core |
 | Lowest rail while ready is high, regulation at 3 uA until the clock stops and ready falls | at least 3.84 V | 3.934 V | ss_cold | extracted core |
