@@ -291,6 +291,30 @@ proc model::comparator_fit {corner text} {
     return [list $delay $offset]
 }
 
+# The .control lines that echo a DC sweep's vectors x and y as rows
+# "NAME = x y", one a sweep point
+proc model::echo_rows {name x y} {
+    return [list "let k = 0" \
+        "while k < length($x)" \
+        "  let row_x = $x\[k\]" "  let row_y = $y\[k\]" \
+        "  echo \"$name = \$&row_x \$&row_y\"" \
+        "  let k = k + 1" \
+        "end"]
+}
+
+# The rows that echo_rows printed, as {x y} pairs. A row that is not two
+# numbers, or that the lambda valid turns down, fails.
+proc model::read_rows {text name {valid {{x y} {return 1}}}} {
+    set rows {}
+    foreach {- x y} [regexp -all -inline -line "^$name = (\\S+) (\\S+)\\s*$" $text] {
+        if {![string is double -strict $x] || ![string is double -strict $y] || ![apply $valid $x $y]} {
+            error "$name: unreadable row $x $y"
+        }
+        lappend rows [list $x $y]
+    }
+    return $rows
+}
+
 # rail clamp, on: its current against the rail from 0 to 4.4 V
 proc model::clamp_lines {corner} {
     variable clamp_step
@@ -298,12 +322,7 @@ proc model::clamp_lines {corner} {
     lappend lines "vsupply vdd 0 {vdd}" "vidle idle 0 0" "vhold vboost 0 0" \
         "xclamp vboost idle idle idle vdd 0 taibs_railclamp" \
         ".dc vhold 0 4.4 $clamp_step" "" ".control" "save i(vhold) vboost" "run" \
-        "let k = 0" \
-        "while k < length(v(vboost))" \
-        "  let level = v(vboost)\[k\]" "  let current = -i(vhold)\[k\]" \
-        "  echo \"clamp = \$&level \$&current\"" \
-        "  let k = k + 1" \
-        "end" "rusage all" ".endc" ".end"
+        {*}[echo_rows clamp v(vboost) -i(vhold)] "rusage all" ".endc" ".end"
     return $lines
 }
 
@@ -312,10 +331,8 @@ proc model::clamp_lines {corner} {
 proc model::clamp_table {text} {
     variable clamp_step
     set table {}
-    foreach {- level current} [regexp -all -inline -line {^clamp = (\S+) (\S+)\s*$} $text] {
-        if {![string is double -strict $level] || ![string is double -strict $current]} {
-            error "clamp: unreadable row $level $current"
-        }
+    foreach row [read_rows $text clamp] {
+        lassign $row level current
         if {abs($current) < 1e-12} {
             set current 0.0
         }
@@ -343,24 +360,13 @@ proc model::ron_lines {corner} {
         "xhold aout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6" \
         ".dc vin 0 {vdd} $ron_step" "" ".control" "save i(vdiff) ain" "run" \
         "let ron = 5m / abs(i(vdiff))" \
-        "let k = 0" \
-        "while k < length(ron)" \
-        "  let input = v(ain)\[k\]" "  let resistance = ron\[k\]" \
-        "  echo \"ron = \$&input \$&resistance\"" \
-        "  let k = k + 1" \
-        "end" "rusage all" ".endc" ".end"
+        {*}[echo_rows ron v(ain) ron] "rusage all" ".endc" ".end"
     return $lines
 }
 
 proc model::ron_table {corner text} {
     variable ron_step
-    set table {}
-    foreach {- input resistance} [regexp -all -inline -line {^ron = (\S+) (\S+)\s*$} $text] {
-        if {![string is double -strict $input] || ![string is double -strict $resistance] || $resistance <= 0} {
-            error "ron: unreadable row $input $resistance"
-        }
-        lappend table [list $input $resistance]
-    }
+    set table [read_rows $text ron {{input resistance} {expr {$resistance > 0}}}]
     # The sweep's last point may fall either side of VDD by rounding.
     set expected [expr {int(round([dict get $corner vdd] / $ron_step))}]
     if {[llength $table] < $expected || [llength $table] > $expected + 2} {
@@ -466,22 +472,18 @@ proc model::main {} {
     set parameters [file join $folder model_parameters.txt]
     write_parameters $corner $parameters $fit
 
-    # Start-up, model against transistors
+    # Start-up, and restart after en was low for 1.5 us in regulation, model
+    # against the transistors' start-up from zero: the clamp empties the
+    # chip's rail, so it restarts as from power-up.
     set model_text [simulate $corner taibs_startup_tb [list +params=$parameters \
         +vdd=[dict get $corner vdd] +vref=[dict get $corner vref] +fclk=[dict get $corner fclk]]]
     set model_start [value $model_text t_start_us "model start-up"]
+    set model_restart [value $model_text t_restart_us "model restart"]
+    set rail_min [value $model_text rail_min_en_low "model restart"]
     set transistor_start [value $startup_text t_start_us "transistor start-up"]
     if {$transistor_start <= 0} {
         error "transistor start-up: t_start_us is $transistor_start"
     }
-
-    # Restart after en was low for 1.5 us in regulation, model against the
-    # transistors' start-up from zero: the clamp empties the chip's rail, so it
-    # restarts as from power-up.
-    set restart_text [simulate $corner taibs_restart_tb [list +params=$parameters \
-        +vdd=[dict get $corner vdd] +vref=[dict get $corner vref] +fclk=[dict get $corner fclk]]]
-    set model_restart [value $restart_text t_restart_us "model restart"]
-    set rail_min [value $restart_text rail_min_en_low "model restart"]
 
     # Figures
     set threshold [expr {([dict get $corner vref] + $offset) / [dict get $fit ratio]}]
